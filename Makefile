@@ -1,0 +1,37 @@
+VENV = .venv
+STAMP = $(VENV)/.requirements
+UV ?= uv
+
+export UV_PYTHON_DOWNLOADS = never
+
+# python 3.12
+# a pyenv shim named python3.12 can exist and still fail to run, so run the
+# candidate and take the interpreter it reports.
+PYTHON ?= $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null || { \
+	version=$$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12\.[0-9]+$$' | sort -V | tail -n 1); \
+	test -n "$$version" && echo "$$(pyenv root)/versions/$$version/bin/python3.12"; })
+
+.PHONY: all venv views test clean
+
+all: $(STAMP)
+	$(VENV)/bin/python -m layout build
+
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	@test -n "$(PYTHON)" || { echo "no Python 3.12 found, give one with make PYTHON=/path/to/python3.12" >&2; exit 1; }
+	$(UV) venv --clear -p "$(PYTHON)" $(VENV)
+	$(UV) pip install -p $(VENV)/bin/python -r requirements.txt
+	$(UV) pip install -p $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+views:
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+test: $(STAMP)
+	$(VENV)/bin/python -m pytest -q tests
+	signoff run signoff/ppl_sg13g2.toml
+
+clean:
+	rm -rf build
