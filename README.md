@@ -1,0 +1,45 @@
+# ppl_sg13g2
+
+ppl_sg13g2 is a library of conditional push-pull pulsed latches for the IHP SG13G2 process. Its cells fit the kit's 3.78 um rows and sit beside the cells of sg13g2_stdcell, so a design can place them in the same rows and read their Liberty next to the kit's own.
+
+## Cells
+
+| Cell | Pins | Liberty model | Status |
+|---|---|---|---|
+| CP3L_X1 | CLK D Q | `ff`, clocked on CLK | drawn |
+| CSP3L_X1 | D P PN Q | `latch`, enable P, PN is !P | listed in signoff/pending |
+| CSP3L_PG_X1 | CLK P PN | bench cell, no static logic | listed in signoff/pending |
+| CSP3L_B4_X1 | CLK D[3:0] Q[3:0] | `ff_bank` of 4, clocked on CLK | listed in signoff/pending |
+
+CP3L_X1 is a pulsed latch with its own conditional pulse generator. CSP3L_X1 is a latch driven by a shared generator, CSP3L_PG_X1 is that generator for up to four latches, and CSP3L_B4_X1 holds one generator and four latches in a single cell.
+
+## Building and testing
+
+On a fresh machine, two commands build and check the library.
+
+    make
+    make test
+
+`make` creates a Python 3.12 virtual environment in .venv with uv, installs the packages from PyPI and builds every view into build/. The environment holds gdsfactory 9.51 and ihp-gdsfactory 2.0.1. The latter is installed with `--no-deps` because the generator only reads its layer map. uv does not download an interpreter, so Python 3.12 must already be on the machine. If it is not found on PATH or through pyenv, name it with `make PYTHON=/path/to/python3.12`.
+
+`make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
+
+After a layout change, `make views` copies the rebuilt LEF files from build/lef/ into lef/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| cells/ | schematics, one SPICE subcircuit per cell |
+| layout/ | layout generator |
+| characterise/ | decks, measurements, Liberty and Verilog writers |
+| benches/ | SPICE benches named by the sign-off configuration |
+| study/ | comparison with sg13g2_dfrbp_1 |
+| block/ | RTL, SDC and flow configuration of the routed block |
+| lef/, lib/, verilog/ | committed views |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | datasheet and design documents |
+| tests/ | pytest suite, with its own inputs in tests/cases/ and fault patches in tests/faults/ |
+| .ci/run | the CI script |
+
+GDS, extraction results and waveforms stay in build/, which is never committed.
