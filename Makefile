@@ -7,7 +7,7 @@ export UV_PYTHON_DOWNLOADS = never
 # python 3.12
 # a pyenv shim named python3.12 can exist and still fail to run, so run the
 # candidate and take the interpreter it reports.
-PYTHON ?= $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null || { \
+PYTHON = $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null || { \
 	version=$$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12\.[0-9]+$$' | sort -V | tail -n 1); \
 	test -n "$$version" && echo "$$(pyenv root)/versions/$$version/bin/python3.12"; })
 
