@@ -1,0 +1,131 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdsfactory as gf
+import pytest
+
+from layout import lef, stack, template, wire
+from layout.cells import cp3l
+from layout.stack import Column, Gate, Row
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build(folder):
+    subprocess.run([sys.executable, "-m", "layout", "build", "--out", str(folder)], cwd=ROOT, check=True, capture_output=True)
+    return folder
+
+
+def rectangles(text, layer, section):
+    """RECTs of one layer inside a PIN or the OBS block of a LEF macro, in nm."""
+    found, inside, current = [], False, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] in (["PIN", section], ["OBS"]) and section in (words[-1], "OBS"):
+            inside = True
+        elif inside and words[:1] == ["END"] and (section == "OBS" or words[1:2] == [section]):
+            inside = False
+        elif inside and words[:1] == ["LAYER"]:
+            current = words[1]
+        elif inside and words[:1] == ["RECT"] and current == layer:
+            found.append(tuple(round(float(value) * 1000) for value in words[1:5]))
+    return found
+
+
+def region(boxes):
+    result = gf.kdb.Region()
+    for box in boxes:
+        result.insert(gf.kdb.Box(*box))
+    return result.merged()
+
+
+def test_build_is_deterministic(tmp_path):
+    first, second = build(tmp_path / "a"), build(tmp_path / "b")
+    for path in ("gds/CP3L_X1.gds", "lef/CP3L_X1.lef", "lef/ppl_sg13g2.lef"):
+        assert (first / path).read_bytes() == (second / path).read_bytes(), path
+
+
+def test_committed_lef_is_the_built_one(tmp_path):
+    built = build(tmp_path)
+    for name in ("CP3L_X1.lef", "ppl_sg13g2.lef"):
+        assert (ROOT / "lef" / name).read_text() == (built / "lef" / name).read_text(), name
+
+
+def test_lef_covers_exactly_the_drawn_metal():
+    drawing, placement = cp3l.build()
+    text = lef.write(drawing, cp3l.PORTS, cp3l.DIRECTIONS, placement.width)
+    assert f"SIZE {placement.width / 1000:g} BY 3.78 ;" in text
+    for layer in ("Metal1", "Metal2"):
+        written = [box for section in (*cp3l.PORTS, "OBS") for box in rectangles(text, layer, section)]
+        drawn = region(box for box, _ in drawing.boxes[layer])
+        assert (region(written) ^ drawn).is_empty(), layer
+    assert not rectangles(text, "Metal2", "Q"), "metal2 belongs in the obstruction"
+    for port in cp3l.PORTS:
+        pins = region(rectangles(text, "Metal1", port))
+        nets = region(box for box, net in drawing.boxes["Metal1"] if net == port)
+        assert (pins ^ nets).is_empty(), port
+
+
+def test_lef_antenna_areas_match_the_schematic_gates():
+    drawing, placement = cp3l.build()
+    text = lef.write(drawing, cp3l.PORTS, cp3l.DIRECTIONS, placement.width)
+    schematic = (ROOT / "cells" / "CP3L_X1.spice").read_text()
+    for pin in ("CLK", "D"):
+        widths = [float(width) for width in re.findall(rf"^X\w+ \S+ {pin} \S+ \S+ sg13_lv_\w+ w=([\d.]+)u", schematic, re.M)]
+        written = re.search(rf"PIN {pin}\n.*?ANTENNAGATEAREA ([\d.]+)", text, re.S)
+        assert written and abs(float(written[1]) - sum(widths) * 0.13) < 1e-4, pin
+
+
+def test_lef_refuses_a_port_without_label_or_metal():
+    drawing = wire.Drawing("LONE")
+    drawing.box("Metal1", 0, 0, 500, 500, "A")
+    with pytest.raises(ValueError, match="no label"):
+        lef.write(drawing, ("A",), {"A": "INPUT"}, 480)
+    drawing.pin("Metal1", 0, 0, 500, 500, "A")
+    with pytest.raises(ValueError, match="no metal1 on port B"):
+        drawing.labels.append(("Metal1.text", "B", 10, 10))
+        lef.write(drawing, ("A", "B"), {"A": "INPUT", "B": "INPUT"}, 480)
+
+
+def test_drawing_refuses_off_grid_and_empty_boxes():
+    drawing = wire.Drawing("GRID")
+    drawing.box("Metal1", 0, 0, 160, 160)
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        drawing.box("Metal1", 0, 0, 161, 160)
+    with pytest.raises(ValueError, match="empty"):
+        drawing.box("Metal1", 0, 0, 0, 160)
+
+
+def test_width_must_be_whole_sites():
+    template.draw(wire.Drawing("SITE"), 960)
+    with pytest.raises(ValueError, match="whole number"):
+        template.draw(wire.Drawing("SITE"), 965)
+
+
+def inverter_rows(p_gaps, n_gaps):
+    return {"p": Row("p", p_gaps), "n": Row("n", n_gaps)}
+
+
+def test_pitch_takes_the_wider_row_in_either_order():
+    pitches = []
+    for p_width, n_width in ((150, 500), (500, 150)):
+        columns = [Column(Gate("A", p_width), Gate("A", n_width)), Column(Gate("B", p_width), Gate("B", n_width))]
+        placement = stack.place(columns, inverter_rows(["Y", "VDD", "Z"], ["Y", "VSS", "Z"]), keep={"Y", "Z", "VDD", "VSS"})
+        pitches.append(placement.x[1] - placement.x[0])
+    assert pitches[0] == pitches[1] == 65 + 140 + 160 + 140 + 65
+
+
+def test_series_node_needs_equal_widths():
+    columns = [Column(Gate("A", 300), Gate("A", 300)), Column(Gate("B", 300), Gate("B", 500))]
+    with pytest.raises(ValueError, match="series node"):
+        stack.place(columns, inverter_rows(["Y", "VDD", "Y"], ["Y", "inner", "VSS"]), keep={"Y", "VDD", "VSS"})
+
+
+def test_row_must_end_in_a_contacted_net_and_match_the_columns():
+    columns = [Column(Gate("A", 300), Gate("A", 300))]
+    with pytest.raises(ValueError, match="must end"):
+        stack.place(columns, inverter_rows(["inner", "VDD"], ["Y", "VSS"]), keep={"Y", "VDD", "VSS"})
+    with pytest.raises(ValueError, match="gaps for 1 columns"):
+        stack.place(columns, inverter_rows(["Y", "VDD", "Y"], ["Y", "VSS"]), keep={"Y", "VDD", "VSS"})
