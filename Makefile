@@ -1,3 +1,4 @@
+SHELL = /bin/bash
 VENV = .venv
 STAMP = $(VENV)/.requirements
 UV ?= uv
@@ -29,9 +30,12 @@ views:
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
+# each step prints its time, and the sign-off's verdict stays its own last line
 test: $(STAMP)
-	$(VENV)/bin/python -m pytest -q tests
-	signoff run signoff/ppl_sg13g2.toml
+	@start=$$(date +%s); $(VENV)/bin/python -m pytest -q tests; status=$$?; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+	@mkdir -p build; start=$$(date +%s); signoff run signoff/ppl_sg13g2.toml 2>&1 | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build
