@@ -53,10 +53,10 @@ XN18 Q r VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XP18 Q s VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 * keeper, off while its own side is written
-XP19 keep_up qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XP20 Q r keep_up VDD sg13_lv_pmos w=0.15u l=0.13u
-XN19 Q s keep_down VSS sg13_lv_nmos w=0.15u l=0.13u
-XN20 keep_down qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP19 Q qb keep_up VDD sg13_lv_pmos w=0.15u l=0.13u
+XP20 keep_up r VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XN19 keep_down s VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN20 Q qb keep_down VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * qb and qd
 XN21 qb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -109,18 +109,17 @@ def place(columns, rows, keep):
 
 
 def _contact_rows(height, base, kind):
-    """Contact centres across a diffusion of `height`.
+    """Contact centres across a diffusion of `height`, from the rail side.
 
-    The nmos row takes as many as fit at the Cnt.b pitch. The pmos row takes one, next to the
-    rail, so that the top routing track passes under every pmos drain.
+    The nmos row takes as many as fit at the Cnt.b pitch. The pmos row takes one, so that the
+    top routing track passes under every pmos drain.
     """
     if kind == "p":
         return [base - rules.CONT_ACTIVE // 2]
     usable = height - 2 * rules.CONT_ACTIVE_ENCLOSURE
     count = max(1, (usable + rules.CONT_SPACE) // (rules.CONT + rules.CONT_SPACE))
-    span = count * rules.CONT + (count - 1) * rules.CONT_SPACE
-    first = (usable - span) // 2 + rules.CONT_ACTIVE_ENCLOSURE + rules.CONT // 2
-    return [base + wire.snap(first + index * (rules.CONT + rules.CONT_SPACE)) for index in range(count)]
+    first = rules.CONT_ACTIVE // 2
+    return [base + first + index * (rules.CONT + rules.CONT_SPACE) for index in range(count)]
 
 
 def _contacts(placement, kind, row, internal):

@@ -1,18 +1,25 @@
-from .. import stack, template, wire
+from .. import rules, stack, template, wire
 from ..stack import Column, Gate, Row
 
 PORTS = ("Q", "CLK", "D", "VDD", "VSS")
 DIRECTIONS = {"Q": "OUTPUT", "CLK": "INPUT", "D": "INPUT"}
 
+# horizontal metal1 tracks across the channel between the device rows
+T0, T1, T2, T3, T4 = 1060, 1430, 1800, 2165, 2530
+PIN = 330
+
 
 def columns():
     g = Gate
     return [
-        # clock inverter and fall pulse nand
-        Column(g("CLK", 300), g("CLK", 150)),
+        # fall path nor
+        Column(g("D", 500), g("D", 300)),
+        Column(g("fall_n", 500), g("fall_n", 300)),
+        # fall pulse nand and clock inverter
         Column(g("qd", 300), g("qd", 500)),
         Column(g("clk_delay_n", 300), g("clk_delay_n", 500)),
         Column(g("CLK", 300), g("CLK", 500)),
+        Column(g("CLK", 300), g("CLK", 150)),
         # delay chain
         Column(g("clk_delay", 150), g("clk_delay", 150)),
         *[Column(g("clk_n", 150), g("clk_delay", 150)) for _ in range(4)],
@@ -21,196 +28,197 @@ def columns():
         Column(g("clk_n", 500), g("clk_n", 150)),
         Column(g("clk_delay", 500), g("clk_delay", 150)),
         Column(g("qd", 500), g("qd", 150)),
-        # fall path nor and rise path nand
-        Column(g("fall_n", 500), g("fall_n", 300)),
-        Column(g("D", 500), g("D", 300)),
+        # rise path nand
         Column(g("D", 300), g("D", 500)),
         Column(g("rise", 300), g("rise", 500)),
-        # output and keeper
+        # output, keeper and qb
         Column(g("s", 1120), g("s", 150)),
         Column(g("qb", 150), g("qb", 150)),
         Column(g("r", 150), g("r", 740)),
-        # qb and qd
         Column(g("Q", 500), g("Q", 300)),
+        # qd
         Column(g("qb", 300), g("qb", 150)),
     ]
 
 
 def rows():
-    p = ["clk_n", "VDD", "fall_n", "VDD", ("fall_n", "clk_delay_n"),
+    p = ["VDD", "fall_path", ("r", "fall_n"),
+         "VDD", "fall_n", "VDD", ("clk_n", "clk_delay_n"),
          "VDD", "rise_stack4", "rise_stack3", "rise_stack2", "rise_stack1", ("clk_delay", "rise"),
-         "rise_nor1", "rise_nor2", ("VDD", "r"),
-         "fall_path", "VDD", "s", ("VDD", "Q"),
-         "VDD", "keep_up", ("Q", "qb"),
-         "VDD", "qd"]
-    n = ["clk_n", "VSS", "fall_nand2", "fall_nand1", ("fall_n", "clk_delay_n"),
+         "rise_nor1", "rise_nor2", "VDD",
+         "s", "VDD",
+         "Q", "keep_up", "VDD", ("qb", "VDD"),
+         "qd"]
+    n = ["VSS", "r", "VSS",
+         "fall_nand2", "fall_nand1", ("fall_n", "VSS"), ("clk_n", "clk_delay_n"),
          "fall_stack1", "fall_stack2", "fall_stack3", "fall_stack4", "VSS", ("clk_delay", "rise"),
          "VSS", "rise", "VSS",
-         "r", "VSS", "rise_path", ("s", "Q"),
-         "keep_down", "VSS", ("Q", "qb"),
-         "VSS", "qd"]
+         "rise_path", ("s", "VSS"),
+         "keep_down", "Q", "VSS", ("qb", "VSS"),
+         "qd"]
     return {"p": Row("p", p), "n": Row("n", n)}
-
-
-# horizontal metal1 tracks across the channel
-T0, T1, T2, T3, T4 = 1060, 1430, 1800, 2170, 2540
-PIN = (330, 330)
 
 
 def route(drawing, placement):
     x = placement.x
+    half = rules.POLY_WIDTH // 2
 
     def at(kind, gap, side=None):
-        position, rows, net = placement.contact(kind, gap, side)
-        return position, rows[0] if kind == "p" else rows[0], net
+        position, ys, net = placement.contact(kind, gap, side)
+        return position, ys[0]
 
     def gate(index, y, offset=0):
         wire.gate_contact(drawing, x[index], y, placement.columns[index].n.net, offset)
 
-    def via(net, point, along_track=False):
-        wire.via1(drawing, point[0], point[1], net, vertical_m1=not along_track, vertical_m2=True)
-        if not along_track:
-            # a diffusion contact that only meets metal2 needs more metal1 for M1.d
-            if point[1] > template.HEIGHT // 2:
-                drawing.box("Metal1", point[0] - 105, 2800, point[0] + 105, point[1] + 145, net)
-            else:
-                drawing.box("Metal1", point[0] - 120, 420, point[0] + 120, 800, net)
+    def via(net, point):
+        """A via on a diffusion contact, with metal1 enough for M1.d."""
+        wire.via1(drawing, point[0], point[1], net, vertical_m1=True, vertical_m2=True)
+        if point[1] > template.HEIGHT // 2:
+            drawing.box("Metal1", point[0] - 160, point[1] - 145, point[0] + 160, point[1] + 145, net)
+        else:
+            drawing.box("Metal1", point[0] - 120, 420, point[0] + 120, 800, net)
 
-    def metal2(net, points):
-        wire.path(drawing, "Metal2", net, points)
+    def track_via(net, position, y):
+        wire.via1(drawing, position, y, net, vertical_m1=False, vertical_m2=True)
 
     def metal1(net, points):
         wire.path(drawing, "Metal1", net, points)
 
-    def pin(net, x0, y0):
-        drawing.box("Metal1", x0, y0, x0 + PIN[0], y0 + PIN[1], net)
-        drawing.pin("Metal1", x0, y0, x0 + PIN[0], y0 + PIN[1], net)
+    def metal2(net, points):
+        wire.path(drawing, "Metal2", net, points)
+
+    def pin(net, x0, y0, x1, y1):
+        drawing.box("Metal1", x0, y0, x1, y1, net)
+        drawing.pin("Metal1", x0, y0, x1, y1, net)
 
     # rails
-    for (kind, gap), found in placement.contacts.items():
-        for position, rows, net in (found.values() if isinstance(found, dict) else [found]):
+    for found in placement.contacts.values():
+        for position, ys, net in (found.values() if isinstance(found, dict) else [found]):
             if net == "VDD":
-                metal1(net, [(position, rows[0]), (position, template.VDD_RAIL[0])])
+                metal1(net, [(position, ys[0]), (position, template.VDD_RAIL[0])])
             elif net == "VSS":
-                metal1(net, [(position, rows[-1]), (position, template.RAIL[1])])
+                metal1(net, [(position, ys[-1]), (position, template.RAIL[1])])
 
-    # full columns and the chain's gate bars
+    # full columns, the chain's gate bars and the clock joins
     stack.join_columns(drawing, placement)
-    bar = (2780, 2910)
-    drawing.box("GatPoly", x[5] - 65, bar[0], x[9] + 65, bar[1], "clk_n")
-    for index in range(5, 9):
-        drawing.box("GatPoly", x[index] - 65, bar[0], x[index] + 65, placement.channel("p", index)[0], "clk_n")
-    bar = (870, 1000)
-    drawing.box("GatPoly", x[4] - 65, bar[0], x[8] + 65, bar[1], "clk_delay")
-    for index in range(5, 9):
-        drawing.box("GatPoly", x[index] - 65, placement.channel("n", index)[1], x[index] + 65, bar[1], "clk_delay")
+    bottom, top = 2780, 2910
+    drawing.box("GatPoly", x[7] - half, bottom, x[11] + half, top, "clk_n")
+    for index in range(7, 11):
+        drawing.box("GatPoly", x[index] - half, bottom, x[index] + half, placement.channel("p", index)[0], "clk_n")
+    bottom, top = 870, 1000
+    drawing.box("GatPoly", x[6] - half, bottom, x[10] + half, top, "clk_delay")
+    for index in range(7, 11):
+        drawing.box("GatPoly", x[index] - half, placement.channel("n", index)[1], x[index] + half, top, "clk_delay")
+    drawing.box("GatPoly", x[11] - half, 2450, x[12] + half, 2580, "clk_n")
+    drawing.box("GatPoly", x[4] - half, 1180, x[5] + half, 1310, "CLK")
 
-    # CLK
-    gate(0, T1, 110)
-    gate(3, T1, -95)
-    wire.track(drawing, "CLK", T1, x[0] + 110, x[3] - 95)
-    pin("CLK", 530, T1 - 165)
-
-    # clk_n from the inverter to the chain and the rise nor
-    left = at("p", 0)[0]
-    metal1("clk_n", [(left, at("n", 0)[1]), (left, at("p", 0)[1])])
-    gate(9, T3)
-    gate(10, T3, 85)
-    wire.track(drawing, "clk_n", T3, left, x[10] + 85)
-
-    # clk_delay_n
-    right = at("p", 4, "right")
-    via("clk_delay_n", right[:2])
-    via("clk_delay_n", at("n", 4, "right")[:2])
-    metal2("clk_delay_n", [(right[0], at("n", 4, "right")[1]), right[:2]])
-    via("clk_delay_n", (right[0], T2), along_track=True)
-    gate(2, T2, -60)
-    wire.track(drawing, "clk_delay_n", T2, x[2] - 60, right[0])
-
-    # fall_n
-    first, second = at("p", 2), at("p", 4, "left")
-    via("fall_n", first[:2])
-    via("fall_n", second[:2])
-    metal2("fall_n", [first[:2], second[:2], (second[0], T0)])
-    via("fall_n", (second[0], T0), along_track=True)
-    metal1("fall_n", [at("n", 4, "left")[:2], (second[0], T0)])
-    gate(13, T0, -55)
-    wire.track(drawing, "fall_n", T0, second[0], x[13] - 55)
-
-    # clk_delay
-    top, bottom = at("p", 10, "left"), at("n", 10, "left")
-    via("clk_delay", top[:2])
-    via("clk_delay", bottom[:2])
-    metal2("clk_delay", [bottom[:2], top[:2]])
-    via("clk_delay", (top[0], T1), along_track=True)
-    gate(4, T1, 85)
-    gate(11, T1)
-    wire.track(drawing, "clk_delay", T1, x[4] + 85, x[11])
-
-    # rise
-    top, bottom, other = at("p", 10, "right"), at("n", 10, "right"), at("n", 12)
-    for point in (top, bottom, other):
-        via("rise", point[:2])
-    metal2("rise", [top[:2], bottom[:2], other[:2]])
-    via("rise", (top[0], T2), along_track=True)
-    gate(16, T2)
-    wire.track(drawing, "rise", T2, top[0], x[16])
-
-    # qd from the far end back to both pulse gates
-    edge = at("p", 22)[0]
-    metal1("qd", [(edge, at("n", 22)[1]), (edge, at("p", 22)[1])])
-    gate(1, T4)
-    gate(12, T4)
-    wire.track(drawing, "qd", T4, x[1], edge)
+    # D: pin over the fall path's pmos stack, gates of both paths
+    riser = x[0] + 100
+    pin("D", x[0] + 20, 3050, x[0] + 20 + PIN, 3050 + PIN)
+    metal1("D", [(riser, 3050), (riser, T1)])
+    gate(0, T1)
+    gate(15, T1)
+    wire.track(drawing, "D", T1, x[0], x[15])
 
     # r
-    top, bottom = at("p", 13, "right"), at("n", 14)
-    via("r", top[:2])
-    via("r", bottom[:2])
-    metal2("r", [top[:2], (top[0], bottom[1]), bottom[:2]])
-    via("r", (top[0], T3), along_track=True)
-    gate(19, T3)
-    wire.track(drawing, "r", T3, top[0], x[19])
+    top, bottom = at("p", 2, "left"), at("n", 1)
+    via("r", top)
+    via("r", bottom)
+    metal2("r", [top, (top[0], bottom[1]), bottom])
+    track_via("r", top[0], T2)
+    gate(19, T2)
+    wire.track(drawing, "r", T2, top[0], x[19])
 
-    # D
-    gate(14, T1)
-    gate(15, T1)
-    wire.track(drawing, "D", T1, x[14], x[15])
-    pin("D", x[14] - 80, T1 - 220)
-    drawing.box("Metal1", x[14] - 80, T1 - 220, x[15] + 80, T1 + 110, "D")
+    # fall_n: pmos drains and the nmos stack end joined over the pmos row
+    first, second, bottom = at("p", 2, "right"), at("p", 4), at("n", 5, "left")
+    for point in (first, second, bottom):
+        via("fall_n", point)
+    metal2("fall_n", [first, second, (bottom[0], first[1]), bottom])
+    metal1("fall_n", [first, (first[0], T4)])
+    gate(1, T4)
+    wire.track(drawing, "fall_n", T4, x[1], first[0])
+
+    # qd from the far end to both pulse gates
+    edge = at("p", 22)
+    metal1("qd", [at("n", 22), edge])
+    gate(2, T3)
+    gate(14, T3)
+    wire.track(drawing, "qd", T3, x[2], edge[0])
+
+    # clk_delay_n
+    top, bottom = at("p", 6, "right"), at("n", 6, "right")
+    via("clk_delay_n", top)
+    via("clk_delay_n", bottom)
+    metal2("clk_delay_n", [bottom, top])
+    track_via("clk_delay_n", top[0], T4)
+    gate(3, T4)
+    wire.track(drawing, "clk_delay_n", T4, x[3], top[0])
+
+    # CLK: pin over the fall pulse nand's nmos stack
+    pin("CLK", x[3] - PIN // 2, 400, x[3] + PIN // 2, 400 + PIN)
+    metal1("CLK", [(x[3], 400 + PIN), (x[3], T0)])
+    gate(5, T0, -110)
+    wire.track(drawing, "CLK", T0, x[3], x[5] - 110)
+
+    # clk_n
+    top, bottom = at("p", 6, "left"), at("n", 6, "left")
+    via("clk_n", top)
+    via("clk_n", bottom)
+    metal2("clk_n", [bottom, top])
+    metal1("clk_n", [bottom, (bottom[0], T0)])
+    gate(11, T0)
+    wire.track(drawing, "clk_n", T0, bottom[0], x[11])
+
+    # clk_delay
+    top, bottom = at("p", 12, "left"), at("n", 12, "left")
+    via("clk_delay", top)
+    via("clk_delay", bottom)
+    metal2("clk_delay", [bottom, top])
+    track_via("clk_delay", top[0], T4)
+    gate(6, T4, 170)
+    gate(13, T4)
+    wire.track(drawing, "clk_delay", T4, x[6] + 170, x[13])
+
+    # rise
+    top, bottom, other = at("p", 12, "right"), at("n", 12, "right"), at("n", 14)
+    for point in (top, bottom, other):
+        via("rise", point)
+    metal2("rise", [top, bottom, other])
+    metal1("rise", [bottom, (bottom[0], T0)])
+    jog = x[16] - 85
+    wire.track(drawing, "rise", T0, top[0], jog)
+    metal1("rise", [(jog, T0), (jog, T1)])
+    gate(16, T1)
+    wire.track(drawing, "rise", T1, jog, x[16])
 
     # s
     top, bottom = at("p", 16), at("n", 17, "left")
-    via("s", top[:2])
-    metal2("s", [top[:2], (top[0], T4), (bottom[0], T4), (bottom[0], T0)])
-    via("s", (bottom[0], T0), along_track=True)
-    metal1("s", [bottom[:2], (bottom[0], T0)])
+    via("s", top)
+    via("s", bottom)
+    metal2("s", [top, (bottom[0], top[1]), bottom])
+    metal1("s", [bottom, (bottom[0], T0)])
     gate(17, T0)
     wire.track(drawing, "s", T0, bottom[0], x[17])
 
-    # Q
-    first_top, first_bottom = at("p", 17, "right"), at("n", 17, "right")
-    second_top, second_bottom = at("p", 20, "left"), at("n", 20, "left")
-    for point in (first_top, first_bottom, second_top):
-        via("Q", point[:2])
-    metal2("Q", [first_bottom[:2], first_top[:2]])
-    via("Q", (first_top[0], T1), along_track=True)
-    metal2("Q", [(second_top[0], T1), second_top[:2]])
-    via("Q", (second_top[0], T1), along_track=True)
-    metal1("Q", [second_bottom[:2], (second_bottom[0], T1)])
-    gate(20, T1, -60)
-    wire.track(drawing, "Q", T1, first_top[0], x[20] - 60)
-    pin("Q", 11400, T1 - 220)
+    # Q: pin over the keeper's nmos stack, joined to the output drain below the channel
+    top, bottom = at("p", 18), at("n", 19)
+    via("Q", top)
+    metal2("Q", [top, (top[0], T1)])
+    track_via("Q", top[0], T1)
+    metal1("Q", [bottom, (bottom[0], T1)])
+    gate(20, T1, 140)
+    wire.track(drawing, "Q", T1, top[0], x[20] + 140)
+    pin("Q", bottom[0] - 80 - 2 * PIN // 2 - 100, 400, bottom[0] - 80, 400 + PIN)
 
     # qb
-    top, bottom = at("p", 20, "right"), at("n", 20, "right")
-    via("qb", top[:2])
-    via("qb", bottom[:2])
-    metal2("qb", [bottom[:2], top[:2]])
-    via("qb", (top[0], T2), along_track=True)
-    gate(18, T2)
-    gate(21, T2, -105)
-    wire.track(drawing, "qb", T2, x[18], x[21] - 105)
+    top, bottom = at("p", 21, "left"), at("n", 21, "left")
+    via("qb", top)
+    via("qb", bottom)
+    metal2("qb", [bottom, top])
+    track_via("qb", top[0], T4)
+    gate(18, T4, 140)
+    gate(21, T4, -105)
+    wire.track(drawing, "qb", T4, x[18] + 140, x[21] - 105)
 
 
 def build(name="CP3L_X1"):
