@@ -55,11 +55,11 @@ This document is the project's review table for ppl_sg13g2. The first table list
        In CP3L_X1 the chain is odd, a clock inverter and two delay stages. The first stage slows only the rising edge through five stacked 0.15 um PMOS and the second slows only the falling edge through five stacked 0.15 um NMOS. It is sized for the write of 50 fF at ss.
      - ``pulse_write_cp3l_x1`` on benches/pulse_write.sp at ss, with a CLK slew of 375 ps and 50 fF.
 
-       On the schematic ``q_error`` is 0.00076 VDD and at most 0.0015 VDD over 30 mismatch samples, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss``.
+       On the schematic ``q_error`` is 0.00070 VDD and at most 0.0014 VDD over 30 mismatch samples, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss``.
 
-       On the extracted netlist ``q_error`` is 0.00016 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0``.
+       On the extracted netlist ``q_error`` is 0.000068 VDD at 50 fF, and the cell still writes 70, 90 and 110 fF with ``q_error`` of 0.0018, 0.010 and 0.034 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f``.
 
-       The extracted cell still writes 70, 90 and 110 fF with ``q_error`` of 0.0022, 0.012 and 0.038 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=70f,90f,110f``.
+       In ``signoff run signoff/ppl_sg13g2.toml`` the row holds at tt and ss, and the mismatch row holds over 30 samples at tt.
 
        The fault is pending, ``library:fault:short_pulse_chain``.
    * - F9
@@ -71,7 +71,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The gap between the device rows holds only one Metal1 wire, so P and PN cannot cross the latches of a bank on Metal1.
      - serious
      - P and PN run on two horizontal Metal2 lines, which are obstructions in the LEF.
-     - CP3L_X1 needs Metal2 as well. Short vertical Metal2 straps join the PMOS and NMOS drains of its output nodes, so that the Metal1 tracks in the channel between the device rows can pass under them. Every Metal2 shape is an obstruction in its LEF, and the cell passes the kit's DRC and the abutment, LVS (44 devices), extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``.
+     - CP3L_X1 needs Metal2 as well. Vertical Metal2 straps join the PMOS and NMOS drains of its inner nodes, with short horizontal pieces over the device rows, so that the five Metal1 tracks in the channel between the rows can pass under them. Every Metal2 shape is an obstruction in its LEF, and the cell passes the kit's DRC and the abutment, LVS (44 devices), extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``.
 
        The P and PN lines of the bank are pending, ``ppl_sg13g2:drc:CSP3L*``, ``ppl_sg13g2:lef:CSP3L*`` and ``ppl_sg13g2:routed``.
    * - F11
@@ -99,9 +99,9 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A setup found by capture lets D arrive after the Q time that the Liberty promises.
      - benches/late_data.sp at ss and 1 fF. The row ``late_data_cp3l_x1`` has no limit and serves the characteriser.
 
-       On the schematic clk-Q is 448 ps with D rising 330 ps after CLK and 297 ps with D settled long before, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --schematic --corner ss --samples 0``. On the extracted netlist the same two figures are 499 ps and 490 ps, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0``.
+       On the schematic clk-Q is 449 ps with D rising 330 ps after CLK and 298 ps with D settled long before, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --schematic --corner ss --samples 0``. On the extracted netlist the same two figures are 458 ps and 441 ps, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0``.
 
-       The case holds. A setup taken from capture would let STA launch Q about 150 ps early on the schematic.
+       The case holds. A setup taken from capture would let STA launch Q 151 ps early on the schematic and 17 ps early on the extracted netlist, whose window is longer.
      - In the characteriser, the setup of ff and ff_bank cells is the latest D arrival with at most 10 % clk-Q push-out, searched in a bracket centred on the CLK edge. The capture test stays for the latch model only.
      - not built yet
      - Pending, ``library:check:setup_pushout``.
@@ -109,7 +109,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The hold criterion misses a second write while the window is still open.
      - benches/window_hold.sp at ss and 1 fF, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --schematic --corner ss --samples 0``.
 
-       In a write cycle where D falls 250 ps after CLK, Q peaks at 0.37 V and ends at 0 V, so the write is undone. In a cycle without a write where D rises 200 ps after CLK, Q ends at 1.08 V. The late data is captured, so the failure is an edge and not a missing edge. The extracted run at ss gives the same final values.
+       In a write cycle where D falls 250 ps after CLK, Q peaks at 0.35 V and ends at 0 V, so the write is undone. In a cycle without a write where D rises 200 ps after CLK, Q ends at 1.08 V. The late data is captured, so the failure is an edge and not a missing edge. The extracted run at ss, ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --corner ss --samples 0``, gives the same final values.
 
        The case holds.
      - Hold is judged by the final value of Q after the window has closed, at the lightest load, in cycles with and without a write. The larger of the two goes into the Liberty.
@@ -123,13 +123,15 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - Pending, ``library:check:pulse_wiring``.
    * - 4
      - No row requires the cells to beat sg13g2_dfrbp_1 in delay or energy.
-     - In the signoff run of the rows.
+     - benches/versus_dfrbp.sp on both schematics, from ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_cp3l_x1 --schematic --corner tt --samples 0`` and the same at ss. Every ratio is below 1: energy 0.74, 0.71 and 0.70 at activity 0, 0.5 and 1, D-Q 0.45 and clk-Q 0.93 at tt, and 0.72, 0.71, 0.70, 0.44 and 0.96 at ss. The CP3L_X1 schematic carries no drain and source areas, which favours it.
+
+       On the extracted netlists in ``signoff run signoff/ppl_sg13g2.toml`` the ratios are 1.12, 1.02, 0.99, 0.73 and 1.35 at tt, and 0.89, 0.90, 0.90, 0.73 and 1.40 at ss.
      - The project's own rows ``versus_dfrbp_cp3l_x1_energy_a0``, ``_energy_a05``, ``_energy_a1``, ``_dq`` and ``_clkq`` on benches/versus_dfrbp.sp each hold the ratio of CP3L_X1 to sg13g2_dfrbp_1 under a limit of 1.
-     - fixed: rows added; results in the signoff run
-     - The five ``versus_dfrbp_cp3l_x1`` rows in ``signoff run signoff/ppl_sg13g2.toml``.
+     - fixed by the rows; three rows are still open
+     - The five ``versus_dfrbp_cp3l_x1`` rows. The energy rows at activity 0 and 0.5 and the clk-Q row are pending with their causes in signoff/pending.
    * - 5
      - Energy taken from ideal CLK and D sources cancels to zero.
-     - No figure recorded.
+     - One sg13g2_inv_1 driving 20 fF takes 29.2 fJ a cycle after the unloaded inverter is subtracted, against 28.8 fJ for C V\ :sup:`2`, in tests/test_energy_method.py.
      - benches/versus_dfrbp.sp drives CLK and D of both cells through identical sg13g2_inv_1 drivers on separately metered supplies and subtracts an unloaded copy of the drivers.
      - fixed
      - tests/test_energy_method.py, which checks the method against C V\ :sup:`2` on a known capacitor.

@@ -31,15 +31,14 @@ After a layout change, `make views` copies the rebuilt LEF files from build/lef/
 | Path | Contents |
 |---|---|
 | cells/ | schematics, one SPICE subcircuit per cell |
-| layout/ | layout generator |
-| characterise/ | decks, measurements, Liberty and Verilog writers |
+| layout/ | layout generator, `python -m layout build` writes build/gds and build/lef |
 | benches/ | SPICE benches named by the sign-off configuration |
-| study/ | comparison with sg13g2_dfrbp_1 |
-| block/ | RTL, SDC and flow configuration of the routed block |
-| lef/, lib/, verilog/ | committed views |
+| lef/, verilog/ | committed views; lef/ppl_sg13g2.lef holds every cell for the flow |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | datasheet and design documents |
-| tests/ | pytest suite, with its own inputs in tests/cases/ and fault patches in tests/faults/ |
+| doc/ | design documents |
+| tests/ | pytest suite, with its own inputs in tests/cases/ |
 | .ci/run | the CI script |
+
+The characteriser, the Liberty files, the comparison study and the routed block are not written yet. The architecture places them in characterise/, lib/, study/ and block/, and signoff/pending lists them.
 
 GDS, extraction results and waveforms stay in build/, which is never committed.
