@@ -3,9 +3,7 @@
 GRID = 5
 
 # activ
-ACT_WIDTH = 150            # Act.a
 ACT_SPACE = 210            # Act.b
-ACT_EXTENSION = 230        # Act.c
 
 # gatpoly
 GATE_LENGTH = 130          # Gat.a1, Gat.a2
@@ -13,37 +11,29 @@ POLY_WIDTH = 130           # Gat.a
 POLY_SPACE = 180           # Gat.b
 POLY_ENDCAP = 180          # Gat.c
 POLY_ACTIVE_SPACE = 70     # Gat.d
-POLY_AREA = 90_000         # Gat.e, nm^2
 
 # cont
 CONT = 160                 # Cnt.a
 CONT_SPACE = 180           # Cnt.b
 CONT_ACTIVE_ENCLOSURE = 70 # Cnt.c
 CONT_POLY_ENCLOSURE = 70   # Cnt.d
-CONT_POLY_ACTIVE = 140     # Cnt.e
 CONT_GATE_SPACE = 110      # Cnt.f
 
 # metal1
 M1_WIDTH = 160             # M1.a
-M1_SPACE = 180             # M1.b
 M1_ENDCAP = 50             # M1.c1
-M1_AREA = 90_000           # M1.d, nm^2
 
 # via1 and metal2
 VIA1 = 190                 # V1.a
 VIA1_M1_ENDCAP = 50        # V1.c1
 VIA1_M1_ENCLOSURE = 10     # V1.c
 M2_WIDTH = 200             # M2.a
-M2_SPACE = 210             # M2.b
 VIA1_M2_ENDCAP = 50        # M2.c1
 VIA1_M2_ENCLOSURE = 5      # M2.c
-M2_AREA = 144_000          # M2.d, nm^2
 
 # wells and implants
 NWELL_PACTIVE = 310        # NW.c
 NWELL_NACTIVE = 310        # NW.d
-PSD_PACTIVE = 180          # pSD.c
-PSD_NACTIVE = 180          # pSD.d
 PSD_PGATE = 300            # pSD.i
 PSD_NGATE = 300            # pSD.j
 

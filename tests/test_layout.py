@@ -6,7 +6,7 @@ from pathlib import Path
 import gdsfactory as gf
 import pytest
 
-from layout import lef, stack, template, wire
+from layout import lef, rules, stack, template, wire
 from layout.cells import cp3l
 from layout.stack import Column, Gate, Row
 
@@ -129,3 +129,15 @@ def test_row_must_end_in_a_contacted_net_and_match_the_columns():
         stack.place(columns, inverter_rows(["inner", "VDD"], ["Y", "VSS"]), keep={"Y", "VDD", "VSS"})
     with pytest.raises(ValueError, match="gaps for 1 columns"):
         stack.place(columns, inverter_rows(["Y", "VDD", "Y"], ["Y", "VSS"]), keep={"Y", "VDD", "VSS"})
+
+
+def test_device_rows_keep_the_well_and_implant_rules():
+    widest_p, widest_n = 1120, 740
+    assert template.N_BOTTOM >= template.PSD_TAP[1] + rules.PSD_NGATE
+    assert template.P_TOP <= template.PSD_PMOS[1] - rules.PSD_PGATE
+    assert template.P_TOP - widest_p >= template.NWELL[0] + rules.NWELL_PACTIVE
+    assert template.N_BOTTOM + widest_n <= template.NWELL[0] - rules.NWELL_NACTIVE
+    widths = [gate.width for column in cp3l.columns() for gate in (column.p, column.n)]
+    assert max(column.p.width for column in cp3l.columns()) <= widest_p
+    assert max(column.n.width for column in cp3l.columns()) <= widest_n
+    assert min(widths) >= 150

@@ -81,6 +81,14 @@ def route(drawing, placement):
     def track_via(net, position, y):
         wire.via1(drawing, position, y, net, vertical_m1=False, vertical_m2=True)
 
+    def strap(net, top, bottom, track=None):
+        """Join a pmos and an nmos drain at one gap through metal2, and drop it on a track."""
+        via(net, top)
+        via(net, bottom)
+        metal2(net, [bottom, top])
+        if track is not None:
+            track_via(net, top[0], track)
+
     def metal1(net, points):
         wire.path(drawing, "Metal1", net, points)
 
@@ -146,11 +154,8 @@ def route(drawing, placement):
     wire.track(drawing, "qd", T3, x[2], edge[0])
 
     # clk_delay_n
-    top, bottom = at("p", 6, "right"), at("n", 6, "right")
-    via("clk_delay_n", top)
-    via("clk_delay_n", bottom)
-    metal2("clk_delay_n", [bottom, top])
-    track_via("clk_delay_n", top[0], T4)
+    top = at("p", 6, "right")
+    strap("clk_delay_n", top, at("n", 6, "right"), T4)
     gate(3, T4)
     wire.track(drawing, "clk_delay_n", T4, x[3], top[0])
 
@@ -161,20 +166,15 @@ def route(drawing, placement):
     wire.track(drawing, "CLK", T0, x[3], x[5] - 110)
 
     # clk_n
-    top, bottom = at("p", 6, "left"), at("n", 6, "left")
-    via("clk_n", top)
-    via("clk_n", bottom)
-    metal2("clk_n", [bottom, top])
+    bottom = at("n", 6, "left")
+    strap("clk_n", at("p", 6, "left"), bottom)
     metal1("clk_n", [bottom, (bottom[0], T0)])
     gate(11, T0)
     wire.track(drawing, "clk_n", T0, bottom[0], x[11])
 
     # clk_delay
-    top, bottom = at("p", 12, "left"), at("n", 12, "left")
-    via("clk_delay", top)
-    via("clk_delay", bottom)
-    metal2("clk_delay", [bottom, top])
-    track_via("clk_delay", top[0], T4)
+    top = at("p", 12, "left")
+    strap("clk_delay", top, at("n", 12, "left"), T4)
     gate(6, T4, 170)
     gate(13, T4)
     wire.track(drawing, "clk_delay", T4, x[6] + 170, x[13])
@@ -211,11 +211,8 @@ def route(drawing, placement):
     pin("Q", bottom[0] - 80 - 2 * PIN // 2 - 100, 400, bottom[0] - 80, 400 + PIN)
 
     # qb
-    top, bottom = at("p", 21, "left"), at("n", 21, "left")
-    via("qb", top)
-    via("qb", bottom)
-    metal2("qb", [bottom, top])
-    track_via("qb", top[0], T4)
+    top = at("p", 21, "left")
+    strap("qb", top, at("n", 21, "left"), T4)
     gate(18, T4, 140)
     gate(21, T4, -105)
     wire.track(drawing, "qb", T4, x[18] + 140, x[21] - 105)
