@@ -187,10 +187,12 @@ def _draw_row(drawing, placement, kind):
                 _region(drawing, kind, ends[1], ends[0].width, far, None)
                 _contact_strip(drawing, x, ys, net)
             continue
+        if (kind, gap) not in placement.contacts:
+            drawing.box("Activ", left[1], _height(kind, left[0].width)[0], right[1], _height(kind, left[0].width)[1])
+            continue
         _region(drawing, kind, left[1], left[0].width, right[1], right[0].width)
-        if (kind, gap) in placement.contacts:
-            x, ys, net = placement.contacts[kind, gap]
-            _contact_strip(drawing, x, ys, net)
+        x, ys, net = placement.contacts[kind, gap]
+        _contact_strip(drawing, x, ys, net)
 
 
 def _region(drawing, kind, start, start_width, end, end_width):
@@ -201,9 +203,6 @@ def _region(drawing, kind, start, start_width, end, end_width):
     """
     widths = [start_width] + ([end_width] if end_width is not None else [])
     tall = max(rules.CONT_ACTIVE, *widths)
-    if end_width is not None and max(widths) < rules.CONT_ACTIVE and start_width == end_width and _series(start, end):
-        drawing.box("Activ", start, *_height(kind, start_width)[:1], end, _height(kind, start_width)[1])
-        return
     direction = 1 if end > start else -1
     inner_start = start
     inner_end = end
@@ -214,11 +213,6 @@ def _region(drawing, kind, start, start_width, end, end_width):
         inner_end = end - direction * rules.POLY_ACTIVE_SPACE
         drawing.box("Activ", inner_end, _height(kind, end_width)[0], end, _height(kind, end_width)[1])
     drawing.box("Activ", inner_start, _height(kind, tall)[0], inner_end, _height(kind, tall)[1])
-
-
-def _series(start, end):
-    """An uncontacted node between two gates of a stack."""
-    return abs(end - start) < rules.POLY_SPACE + rules.CONT
 
 
 def _contact_strip(drawing, x, ys, net):
