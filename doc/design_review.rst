@@ -57,7 +57,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
 
        On the schematic ``q_error`` is 0.00070 VDD and at most 0.0014 VDD over 30 mismatch samples, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss``.
 
-       On the extracted netlist ``q_error`` is 0.000068 VDD at 50 fF, and the cell still writes 70, 90 and 110 fF with ``q_error`` of 0.0018, 0.010 and 0.034 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f``.
+       On the extracted netlist ``q_error`` is 0.000065 VDD at 50 fF, and the cell still writes 70, 90 and 110 fF with ``q_error`` of 0.0017, 0.010 and 0.033 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f``.
 
        In ``signoff run signoff/ppl_sg13g2.toml`` the row holds at tt and ss, and the mismatch row holds over 30 samples at tt.
 
@@ -99,9 +99,9 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A setup found by capture lets D arrive after the Q time that the Liberty promises.
      - benches/late_data.sp at ss and 1 fF. The row ``late_data_cp3l_x1`` has no limit and serves the characteriser.
 
-       On the schematic clk-Q is 449 ps with D rising 330 ps after CLK and 298 ps with D settled long before, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --schematic --corner ss --samples 0``. On the extracted netlist the same two figures are 458 ps and 441 ps, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0``.
+       On the schematic clk-Q is 449 ps with D rising 330 ps after CLK and 298 ps with D settled long before, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --schematic --corner ss --samples 0``. On the extracted netlist the same two figures are 458 ps and 440 ps, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0``.
 
-       The case holds. A setup taken from capture would let STA launch Q 151 ps early on the schematic and 17 ps early on the extracted netlist, whose window is longer.
+       The case holds. A setup taken from capture would let STA launch Q 151 ps early on the schematic and 18 ps early on the extracted netlist, whose window is longer.
      - In the characteriser, the setup of ff and ff_bank cells is the latest D arrival with at most 10 % clk-Q push-out, searched in a bracket centred on the CLK edge. The capture test stays for the latch model only.
      - not built yet
      - Pending, ``library:check:setup_pushout``.
