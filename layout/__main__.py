@@ -1,7 +1,7 @@
 import argparse
 import pathlib
 
-from . import lef
+from . import lef, template
 from .cells import cp3l
 
 CELLS = {"CP3L_X1": cp3l}
@@ -24,7 +24,7 @@ def main():
         macro = lef.write(drawing, module.PORTS, module.DIRECTIONS, placement.width)
         (arguments.out / "lef" / f"{name}.lef").write_text(lef.library([macro], GENERATOR))
         macros.append(macro)
-        print(f"{name}: {placement.width / 1000:.2f} um by {3.78:.2f} um")
+        print(f"{name}: {placement.width / 1000:.2f} um by {template.HEIGHT / 1000:.2f} um")
     if set(arguments.cells) == set(CELLS):
         (arguments.out / "lef" / "ppl_sg13g2.lef").write_text(lef.library(macros, GENERATOR))
 

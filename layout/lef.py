@@ -1,6 +1,7 @@
 import gdsfactory as gf
 
 from . import template
+from .wire import region as _region
 
 DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
@@ -9,13 +10,6 @@ HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 def _um(value):
     text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
-
-
-def _region(boxes):
-    region = gf.kdb.Region()
-    for (x0, y0, x1, y1), _ in boxes:
-        region.insert(gf.kdb.Box(x0, y0, x1, y1))
-    return region.merged()
 
 
 def _rectangles(region):

@@ -16,9 +16,8 @@ IMPLANT_OVERHANG = 70
 N_BOTTOM = 500
 P_TOP = 3280
 
-# nothing but rails, taps, wells and implants comes closer to the side than this
+# no device diffusion comes closer to the side than this
 ACTIVE_MARGIN = 120
-METAL_MARGIN = 190
 
 
 def draw(drawing, width):

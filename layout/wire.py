@@ -74,14 +74,19 @@ class Drawing:
         component = gf.Component(name=self.name)
         for layer in sorted(self.boxes):
             number = numbers[LAYERS[layer]]
-            region = gf.kdb.Region()
-            for (x0, y0, x1, y1), _ in self.boxes[layer]:
-                region.insert(gf.kdb.Box(x0, y0, x1, y1))
-            for polygon in sorted(region.merged().each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom)):
+            for polygon in sorted(region(self.boxes[layer]).each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom)):
                 component.add_polygon([(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()], layer=number)
         for layer, text, x, y in sorted(self.labels):
             component.add_label(text, position=(x / 1000, y / 1000), layer=numbers[LAYERS[layer]])
         return component
+
+
+def region(boxes):
+    """The merged shapes of (box, net) pairs."""
+    merged = gf.kdb.Region()
+    for (x0, y0, x1, y1), _ in boxes:
+        merged.insert(gf.kdb.Box(x0, y0, x1, y1))
+    return merged.merged()
 
 
 def path(drawing, layer, net, points, width=None):
@@ -94,21 +99,14 @@ def path(drawing, layer, net, points, width=None):
         drawing.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
 
 
-def contact(drawing, x, y, net, vertical=True):
-    """A contact with its Metal1 end caps along the wire direction."""
+def poly_contact(drawing, x, y, net):
+    """A contact on a poly pad, with its Metal1 end caps along the horizontal track."""
+    pad = rules.CONT // 2 + rules.CONT_POLY_ENCLOSURE
+    drawing.box("GatPoly", x - pad, y - pad, x + pad, y + pad, net)
     half = rules.CONT // 2
     drawing.box("Cont", x - half, y - half, x + half, y + half, net)
     cap = half + rules.M1_ENDCAP
-    if vertical:
-        drawing.box("Metal1", x - half, y - cap, x + half, y + cap, net)
-    else:
-        drawing.box("Metal1", x - cap, y - half, x + cap, y + half, net)
-
-
-def poly_contact(drawing, x, y, net, vertical=True):
-    half = rules.CONT // 2 + rules.CONT_POLY_ENCLOSURE
-    drawing.box("GatPoly", x - half, y - half, x + half, y + half, net)
-    contact(drawing, x, y, net, vertical)
+    drawing.box("Metal1", x - cap, y - half, x + cap, y + half, net)
 
 
 def gate_contact(drawing, column_x, y, net, offset=0):
@@ -117,18 +115,19 @@ def gate_contact(drawing, column_x, y, net, offset=0):
     if abs(offset) > half_pad - rules.GATE_LENGTH // 2:
         half = rules.POLY_WIDTH // 2
         drawing.box("GatPoly", min(column_x, column_x + offset) - half, y - half, max(column_x, column_x + offset) + half, y + half, net)
-    poly_contact(drawing, column_x + offset, y, net, vertical=False)
+    poly_contact(drawing, column_x + offset, y, net)
 
 
 def track(drawing, net, y, x0, x1):
     path(drawing, "Metal1", net, [(x0, y), (x1, y)])
 
 
-def via1(drawing, x, y, net, vertical_m1=True, vertical_m2=False):
+def via1(drawing, x, y, net, vertical_m1=True):
+    """A via with its end caps along the wires: metal2 always vertical, metal1 either way."""
     half = rules.VIA1 // 2
     drawing.box("Via1", x - half, y - half, x + half, y + half, net)
     for layer, cap, side, vertical in (("Metal1", rules.VIA1_M1_ENDCAP, rules.VIA1_M1_ENCLOSURE, vertical_m1),
-                                       ("Metal2", rules.VIA1_M2_ENDCAP, rules.VIA1_M2_ENCLOSURE, vertical_m2)):
+                                       ("Metal2", rules.VIA1_M2_ENDCAP, rules.VIA1_M2_ENCLOSURE, True)):
         along, across = half + cap, half + side
         if vertical:
             drawing.box(layer, x - across, y - along, x + across, y + along, net)

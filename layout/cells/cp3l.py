@@ -72,14 +72,14 @@ def route(drawing, placement):
 
     def via(net, point):
         """A via on a diffusion contact, with metal1 enough for M1.d."""
-        wire.via1(drawing, point[0], point[1], net, vertical_m1=True, vertical_m2=True)
+        wire.via1(drawing, point[0], point[1], net)
         if point[1] > template.HEIGHT // 2:
             drawing.box("Metal1", point[0] - 160, point[1] - 145, point[0] + 160, point[1] + 145, net)
         else:
             drawing.box("Metal1", point[0] - 120, 420, point[0] + 120, 800, net)
 
     def track_via(net, position, y):
-        wire.via1(drawing, position, y, net, vertical_m1=False, vertical_m2=True)
+        wire.via1(drawing, position, y, net, vertical_m1=False)
 
     def strap(net, top, bottom, track=None):
         """Join a pmos and an nmos drain at one gap through metal2, and drop it on a track."""
