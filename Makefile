@@ -12,7 +12,7 @@ PYTHON = $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null |
 	version=$$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12\.[0-9]+$$' | sort -V | tail -n 1); \
 	test -n "$$version" && echo "$$(pyenv root)/versions/$$version/bin/python3.12"; })
 
-.PHONY: all venv views test clean
+.PHONY: all venv characterise views test clean
 
 all: $(STAMP)
 	$(VENV)/bin/python -m layout build
@@ -26,9 +26,17 @@ $(STAMP): requirements.txt
 	$(UV) pip install -p $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
+# liberty at tt and ss and the verilog models, from the netlists that the sign-off extracts
+characterise: $(STAMP)
+	signoff extract signoff/ppl_sg13g2.toml CP3L_X1
+	$(VENV)/bin/python -m characterise build
+
 views:
-	mkdir -p lef
+	mkdir -p lef lib/tt lib/ss verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/tt/*.lib lib/tt/
+	cp build/lib/ss/*.lib lib/ss/
+	cp build/verilog/*.v verilog/
 
 # each step prints its time, and the sign-off's verdict stays its own last line
 test: $(STAMP)

@@ -1,0 +1,213 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from characterise import liberty, verilog
+from characterise.liberty import LibertyError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LIBRARY = "ppl_sg13g2_typ_1p20V_25C"
+BENCH = CASES / "late_data_bench.v"
+CLOCK_TIME = 10.0
+
+
+def case():
+    result = json.loads((CASES / "results_cp3l_x1_tt.json").read_text())
+    # the characteriser gives each result its model kind, which the case file leaves out
+    return result
+
+
+def write_library(folder, result=None):
+    result = result or case()
+    return liberty.write([result], result["corner"], folder / f"{LIBRARY}.lib")
+
+
+def timing_of(path):
+    return verilog.ff_timing(liberty.read(path).one("cell", "CP3L_X1"))
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in the written library"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def without_group(path, opening, inner=None):
+    """The library with a group taken out: the first whose head holds opening and, if given, whose first lines hold inner."""
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if opening in line
+              and (inner is None or any(inner in later for later in lines[index:index + 4]))]
+    assert starts, f"no group {opening!r} in the written library"
+    start = starts[0]
+    depth, end = 0, start
+    for end in range(start, len(lines)):
+        depth += lines[end].count("{") - lines[end].count("}")
+        if depth == 0:
+            break
+    path.write_text("\n".join(lines[:start] + lines[end + 1:]) + "\n")
+    return path
+
+
+# model text
+
+def test_model(tmp_path):
+    [path] = verilog.write(write_library(tmp_path), tmp_path / "verilog")
+    assert path.name == "CP3L_X1.v"
+    lines = path.read_text().splitlines()
+    assert "generated" in lines[0] and "python -m characterise" in lines[0] and f"{LIBRARY}.lib" in lines[0]
+    assert lines[1] == "`timescale 1ns / 1ps"
+    assert "module CP3L_X1 (Q, CLK, D);" in lines
+    text = "\n".join(lines)
+    assert re.search(r"always @\(posedge delayed_CLK\)\s+Q <= delayed_D;", text)
+    assert "$setuphold(posedge CLK, D, -0.06, 0.29, notifier, , , delayed_CLK, delayed_D);" in text
+
+
+def test_delays_at_grid_point(tmp_path):
+    result = case()
+    timing = timing_of(write_library(tmp_path, result))
+    row = [round(value * 1e9, 6) for value in result["axes"]["slew_s"]].index(verilog.CLOCK_SLEW)
+    column = [round(value * 1e12, 6) for value in result["axes"]["load_f"]].index(verilog.LOAD)
+    assert timing.rise == pytest.approx(result["clk_to_q"]["cell_rise"][row][column] * 1e9, rel=1e-6)
+    assert timing.fall == pytest.approx(result["clk_to_q"]["cell_fall"][row][column] * 1e9, rel=1e-6)
+
+
+def test_grid_point_off_axis(tmp_path):
+    result = case()
+    result["axes"]["slew_s"][2] = 1e-10
+    with pytest.raises(LibertyError, match="CLK slew 0.0966 is not a point of its axis"):
+        timing_of(write_library(tmp_path, result))
+
+
+# worst setup and hold, with the greater value in the first and in the second table
+
+def constant(value):
+    return [[value, value], [value, value]]
+
+
+@pytest.mark.parametrize("kind, first, second, expected", [
+    ("setup", -0.05e-9, -0.07e-9, -0.05),
+    ("setup", -0.07e-9, -0.05e-9, -0.05),
+    ("hold", 0.31e-9, 0.30e-9, 0.31),
+    ("hold", 0.30e-9, 0.31e-9, 0.31),
+])
+def test_worst_between_tables(tmp_path, kind, first, second, expected):
+    result = case()
+    result[f"{kind}_s"] = {"rise": constant(first), "fall": constant(second)}
+    assert getattr(timing_of(write_library(tmp_path, result)), kind) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("kind, low, high", [("setup", -0.12e-9, -0.04e-9), ("hold", 0.25e-9, 0.33e-9)])
+@pytest.mark.parametrize("position", [(0, 0), (1, 1)])
+def test_worst_within_table(tmp_path, kind, low, high, position):
+    result = case()
+    table = constant(low)
+    table[position[0]][position[1]] = high
+    result[f"{kind}_s"] = {"rise": table, "fall": constant(low)}
+    assert getattr(timing_of(write_library(tmp_path, result)), kind) == pytest.approx(high * 1e9)
+
+
+def test_empty_window(tmp_path):
+    result = case()
+    result["setup_s"] = {"rise": constant(-0.30e-9), "fall": constant(-0.30e-9)}
+    with pytest.raises(LibertyError, match="leave no window"):
+        timing_of(write_library(tmp_path, result))
+
+
+# rejected libraries
+
+def test_garbled_line(tmp_path):
+    path = edited(write_library(tmp_path), "delay_model : table_lookup;", "delay_model table_lookup")
+    with pytest.raises(LibertyError, match=r":3: unparsed line: delay_model table_lookup"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_garbled_value(tmp_path):
+    path = edited(write_library(tmp_path), '"0.20858, 0.21758,', '"0.20858, 0.21758x,')
+    with pytest.raises(LibertyError, match="values holds a value that is no number"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_short_values(tmp_path):
+    path = edited(write_library(tmp_path), '"0.20858, 0.21758,', '"0.21758,')
+    with pytest.raises(LibertyError, match="another shape than its index"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_unclosed_group(tmp_path):
+    path = write_library(tmp_path)
+    path.write_text(path.read_text().rstrip().removesuffix("}") + "\n")
+    with pytest.raises(LibertyError, match="ends inside library"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+@pytest.mark.parametrize("opening, inner, message", [
+    ("cell_fall (", None, "has no cell_fall"),
+    ("timing () {", "timing_type : hold_rising;", "no hold_rising timing groups related to CLK"),
+    ("ff (IQ, IQN) {", None, "has no ff group"),
+])
+def test_missing_group(tmp_path, opening, inner, message):
+    path = without_group(write_library(tmp_path), opening, inner)
+    with pytest.raises(LibertyError, match=message):
+        verilog.write(path, tmp_path / "verilog")
+    assert not (tmp_path / "verilog" / "CP3L_X1.v").exists()
+
+
+def test_missing_library(tmp_path):
+    with pytest.raises(LibertyError, match="is missing"):
+        verilog.write(tmp_path / f"{LIBRARY}.lib", tmp_path / "verilog")
+
+
+# simulation
+
+def simulate(folder, model, data_time):
+    """Q after the second CLK edge, which comes at CLOCK_TIME, and the time of each Q change."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    program = folder / "bench.vvp"
+    parameters = [f"-Plate_data_bench.CLOCK_TIME={CLOCK_TIME}", f"-Plate_data_bench.DATA_TIME={data_time}"]
+    compiled = subprocess.run(["iverilog", "-gspecify", *parameters, "-o", str(program), str(model), str(BENCH)],
+                              capture_output=True, text=True, timeout=60)
+    if compiled.returncode != 0:
+        pytest.fail(f"iverilog failed: {compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    if ran.returncode != 0:
+        pytest.fail(f"vvp failed: {ran.stdout}{ran.stderr}")
+    changes = [(value, float(time)) for value, time in re.findall(r"^q (\S) (\S+)$", ran.stdout, re.M)]
+    if not changes:
+        pytest.fail(f"the bench printed no Q: {ran.stdout}")
+    return changes
+
+
+@pytest.fixture
+def model(tmp_path):
+    [path] = verilog.write(write_library(tmp_path), tmp_path / "verilog")
+    return path
+
+
+def test_settled_data(tmp_path, model):
+    timing = timing_of(tmp_path / f"{LIBRARY}.lib")
+    changes = simulate(tmp_path, model, CLOCK_TIME - 1)
+    assert changes[-1][0] == "1"
+    assert changes[-1][1] == pytest.approx(CLOCK_TIME + timing.rise, abs=0.0011)
+
+
+def test_data_after_hold(tmp_path, model):
+    timing = timing_of(tmp_path / f"{LIBRARY}.lib")
+    changes = simulate(tmp_path, model, CLOCK_TIME + timing.hold + 0.5)
+    assert changes[-1][0] == "0"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="Icarus Verilog 13 runs no timing checks and drives delayed_CLK and delayed_D of "
+                          "$setuphold as plain copies of CLK and D, so D after CLK is never sampled")
+def test_data_inside_negative_setup(tmp_path, model):
+    timing = timing_of(tmp_path / f"{LIBRARY}.lib")
+    assert timing.setup < 0
+    changes = simulate(tmp_path, model, CLOCK_TIME - timing.setup / 2)
+    assert changes[-1][0] == "1", f"Q stayed {changes[-1][0]} with D {-timing.setup / 2:.3g} ns after CLK"

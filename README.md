@@ -6,7 +6,7 @@ ppl_sg13g2 is a library of conditional push-pull pulsed latches for the IHP SG13
 
 | Cell | Pins | Liberty model | Status |
 |---|---|---|---|
-| CP3L_X1 | CLK D Q | `ff`, clocked on CLK | drawn |
+| CP3L_X1 | CLK D Q | `ff`, clocked on CLK | drawn and characterised at tt and ss |
 | CSP3L_X1 | D P PN Q | `latch`, enable P, PN is !P | listed in signoff/pending |
 | CSP3L_PG_X1 | CLK P PN | bench cell, no static logic | listed in signoff/pending |
 | CSP3L_B4_X1 | CLK D[3:0] Q[3:0] | `ff_bank` of 4, clocked on CLK | listed in signoff/pending |
@@ -15,16 +15,19 @@ CP3L_X1 is a pulsed latch with its own conditional pulse generator. CSP3L_X1 is 
 
 ## Building and testing
 
-On a fresh machine, two commands build and check the library.
+On a fresh machine, three commands build and check the library.
 
     make
+    make characterise
     make test
 
 `make` creates a Python 3.12 virtual environment in .venv with uv, installs the packages from PyPI and builds every view into build/. The environment holds gdsfactory 9.51 and ihp-gdsfactory 2.0.1. The latter is installed with `--no-deps` because the generator only reads its layer map. uv does not download an interpreter, so Python 3.12 must already be on the machine. If it is not found on PATH or through pyenv, name it with `make PYTHON=/path/to/python3.12`.
 
+`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core and takes about ten minutes on two cores. doc/characterisation.rst describes the method.
+
 `make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
 
-After a layout change, `make views` copies the rebuilt LEF files from build/lef/ into lef/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
+After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
 
 ## Repository
 
@@ -32,13 +35,14 @@ After a layout change, `make views` copies the rebuilt LEF files from build/lef/
 |---|---|
 | cells/ | schematics, one SPICE subcircuit per cell |
 | layout/ | layout generator, `python -m layout build` writes build/gds and build/lef |
+| characterise/ | characteriser, `python -m characterise build` writes build/lib and build/verilog |
 | benches/ | SPICE benches named by the sign-off configuration |
-| lef/, verilog/ | committed views; lef/ppl_sg13g2.lef holds every cell for the flow |
+| lef/, lib/, verilog/ | committed views; lef/ppl_sg13g2.lef holds every cell for the flow, lib/CORNER holds one Liberty file per corner |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design documents |
-| tests/ | pytest suite, with its own inputs in tests/cases/ |
+| tests/ | pytest suite, with its own inputs in tests/cases/ and the deliberate test bugs of the sign-off's faults in tests/faults/ |
 | .ci/run | the CI script |
 
-The characteriser, the Liberty files, the comparison study and the routed block are not written yet. The architecture places them in characterise/, lib/, study/ and block/, and signoff/pending lists them.
+The comparison study and the routed block are not written yet. The architecture places them in study/ and block/, and signoff/pending lists them.
 
 GDS, extraction results and waveforms stay in build/, which is never committed.
