@@ -66,7 +66,7 @@ def main():
         corner = corners["ss"]
         path = ROOT / "tests" / "cases" / "pushout_ss.csv"
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            points = pushout.record(chosen_cells[0], corner, work / "pushout", pool, path, groups.SLEWS[2], groups.SLEWS[2], "rise")
+            points = pushout.record(chosen_cells[0], corner, work / "pushout", pool, path, groups.SLEWS[0], groups.SLEWS[4], "rise")
         print(f"wrote {points} points to {path}")
         return
     with ThreadPoolExecutor(arguments.jobs) as pool, ThreadPoolExecutor(len(chosen) * len(chosen_cells) + 1) as drivers:

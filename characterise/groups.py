@@ -125,7 +125,7 @@ class Cell:
         for name, time in events:
             start = time - ramp(slew) / 2
             source = "vclk" if name.startswith("clock") else "vd"
-            trial.windows[name] = (step / 2 if name == "clock_fall_high" else step) - 0.1 * NS
+            trial.windows[name] = (step / 2 if name in ("clock_fall_high", "data_fall_high") else step) - 0.1 * NS
             trial.charge(f"{name}_supply", "vdd", start, start + trial.windows[name])
             trial.charge(f"{name}_input", source, start, start + ramp(slew) + 0.1 * NS)
         trial.at("q_low", "v(q)", times[7] - 0.1 * NS)
@@ -280,7 +280,8 @@ class Cell:
                 for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")}
         points = [(data_slew, clock_slew) for data_slew in CONSTRAINT_SLEWS for clock_slew in CONSTRAINT_SLEWS]
         # d-q at each point and the windows at each clock slew, for the brackets
-        reference = [self.constraint_trial(clock_slew, data_slew, "dq", edge, 0.1 * NS)
+        # d-q is taken with D arriving at the push-out limit, near the least d-q of a late arrival
+        reference = [self.constraint_trial(clock_slew, data_slew, "dq", edge, PUSH_OUT * clkq[clock_slew, edge])
                      for data_slew, clock_slew in points for edge in ("rise", "fall")]
         reference += [self.constraint_trial(clock_slew, CONSTRAINT_SLEWS[0], "window", edge, 0.0, "quiet")
                       for clock_slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]
@@ -289,7 +290,8 @@ class Cell:
         for trial, value, (data_slew, clock_slew, edge) in zip(reference, values, [
                 (data_slew, clock_slew, edge) for data_slew, clock_slew in points for edge in ("rise", "fall")]):
             if "q_time" not in value:
-                raise spice.CharacteriseError(f"{self.cell.name} at {self.corner.name}: D 100 ps after CLK was not written")
+                raise spice.CharacteriseError(f"{self.cell.name} at {self.corner.name}: D at the push-out limit after CLK "
+                                              f"was not written in {self.folder / 'constraints'}")
             dqs[data_slew, clock_slew, edge] = value["q_time"] - trial.d_time
         for value, (clock_slew, edge) in zip(values[len(points) * 2:], [(slew, edge) for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]):
             windows[clock_slew, edge] = value["window_end"] - EDGE_B

@@ -1,6 +1,6 @@
 from . import groups, spice
 
-ARRIVALS_PS = list(range(-200, 420, 20))
+ARRIVALS_PS = list(range(-200, 520, 20))
 
 
 def record(cell, corner, folder, pool, path, clock_slew, data_slew, edge):

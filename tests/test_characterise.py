@@ -101,11 +101,11 @@ def test_setup_on_the_recorded_push_out_curve():
     point = next(first + (second - first) * (limit - first_delay) / (second_delay - first_delay)
                  for (first, first_delay), (second, second_delay) in zip(curve, curve[1:]) if first_delay <= limit < second_delay)
     assert point == pytest.approx(260 * PS, abs=10 * PS)
-    # the bracket starts at 1.1 clk-Q less the D-Q of D arriving 100 ps after CLK
-    d_q = delay_at(curve, 100 * PS) - 100 * PS
+    # the bracket starts at 1.1 clk-Q less the D-Q of D arriving at 1.1 clk-Q
+    d_q = delay_at(curve, limit) - limit
     found = drive(Search("setup", -(limit - d_q)), lambda setup: delay_at(curve, -setup) <= limit)
     assert -found.result == pytest.approx(point, abs=BRACKET / 2 ** STEPS)
-    assert found.trials <= 8 + 1
+    assert found.trials == 2 + STEPS
 
 
 # result lines
