@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document is the project's review table for ppl_sg13g2. The first table lists the findings F1 to F12 of the design review of the architecture, and the second lists five cases of a second review of the architecture with the simulation that checked each where one was run. Every row gives the failing case, the fix and the test or run that covers it. An item that is not built yet is marked pending with its key in signoff/pending, and a run is cited by the command that made it.
+This document is the project's review table for ppl_sg13g2. The first table lists the findings F1 to F12 of the design review of the architecture, the second the findings F13 to F17 of its second review, and the third the findings F18 to F22 of the review of the amendments. Every row gives the failing case, the fix and the test or run that covers it. An item that is not built yet is marked pending with its key in signoff/pending, and a run is cited by the command that made it.
 
 .. list-table:: Findings of the design review of the architecture
    :header-rows: 1
@@ -16,22 +16,22 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A slow CLK edge takes about the same 30 to 40 ps off the pulse at every corner, so ff loses the largest share of its window. A CLK limit found at ss fails at ff.
      - serious
      - CLK max_transition is the fixed 0.30 ns limit of the specification. Each write is proven at 1.25 times the limit at every signed-off corner, and the characteriser runs the ff write until ff joins the sign-off.
-     - ``pulse_write_cp3l_x1`` with a CLK slew of 375 ps, as under F8. The ff write check is pending, ``library:check:ff_write``.
+     - ``pulse_write_cp3l_x1`` with a CLK slew of 375 ps, as under F8. The characteriser runs the same bench with the ff models on the extracted netlist and stops the build above a q_error of 0.1. ``make characterise`` gave 1.5e-06 VDD. tests/test_characterise.py holds a netlist whose delay stages are single devices, on which the check must fail.
    * - F2
      - Without its output keeper a floating Q drifts only millivolts during the logic vectors, so the missing keeper fails no vector.
      - serious
      - A keeper hold bench for each cell pulls 1 uA against Q for 10 ns after each write.
-     - Pending, ``ppl_sg13g2:spec:keeper_hold_cp3l_x1``, and the fault that must fail it, ``library:fault:open_keeper``.
+     - ``keeper_hold_cp3l_x1`` on benches/keeper_hold.sp gives 0.012 VDD at tt and 0.024 VDD at ss on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_cp3l_x1 --corner tt`` and the same at ss. The fault open_keeper gates the keeper with s and r in place of qb, in schematic and layout, and fails the row with 1.34 VDD at ss in ``signoff run signoff/ppl_sg13g2.toml --only faults``.
    * - F3
      - A trial on the failing side has no Q edge, so stopping on every failed measurement stopped every constraint search. The bisection also could not leave its bracket.
      - moderate
      - A missing Q edge is the result "not captured". Both ends of the bracket are simulated first and must disagree, otherwise the build stops and names the deck.
-     - Characteriser unit tests with a bracket whose ends agree, a deck that does not converge and a garbled measure line. Pending, ``ppl_sg13g2:liberty`` and ``ppl_sg13g2:arcs``.
+     - tests/test_characterise.py, with boundaries just inside and just past the last bracket move, ends that pass and fail in the wrong order, a deck that does not converge, and missing, failed, garbled and repeated result lines. The method is in doc/characterisation.rst.
    * - F4
      - The characterisation was estimated at 27 to 140 min on 2 cores against a 20 min stage.
      - serious
      - Trials are counted per cell and corner against a budget that a test enforces. Each trial is a short transient with one state-setting edge and one measured edge, brackets are 64 ps in six steps, constraint grids start at 2 by 2, the bits of a bank are searched together and each arc group has one deck. The budget is measured on CP3L_X1 and CSP3L_B4_X1 at ss on 2 cores before the table is settled.
-     - Trial count test, pending, ``library:check:trial_budget``.
+     - The characteriser prints trials and CPU time for each cell and corner and stops past the budget, with tests at and just past it. CP3L_X1 took 226 trials and 239 s of CPU at ss on 2 cores, from ``taskset -c 0,1 python -m characterise build --corners ss --jobs 2``, against a budget of 277. CSP3L_B4_X1 is not built yet, so its measurement is pending with the cell.
    * - F5
      - A single pulse write row and a single shared fanout row for all cells would stay open until the last cell exists and would block the central cells and the faults.
      - moderate
@@ -46,7 +46,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The kit's CLK slew axis runs past 0.6 ns, where a CLK edge makes no pulse, so those table points cannot be characterised.
      - moderate
      - The Liberty has seven slew points of its own, from 0.0186 ns to the 0.30 ns limit.
-     - Liberty writer test on the axis and the Liberty checks of signoff. Pending, ``ppl_sg13g2:liberty`` and ``ppl_sg13g2:arcs``.
+     - tests/test_liberty.py holds the axis of seven points from 0.0186 to 0.30 ns and rejects an axis that ends 1 ps past the limit. The ``liberty`` and ``arcs`` checks of ``signoff run signoff/ppl_sg13g2.toml`` pass for CP3L_X1 at tt and ss.
    * - F8
      - The write limit was tied to the design's own pulse, and a five-stage chain of 120 to 145 ps cannot cover the ss write of loads up to 0.3 pF, which takes 365 ps at 39 fF.
      - serious
@@ -61,12 +61,12 @@ This document is the project's review table for ppl_sg13g2. The first table list
 
        In ``signoff run signoff/ppl_sg13g2.toml`` the row holds at tt and ss, and the mismatch row holds over 30 samples at tt.
 
-       The fault is pending, ``library:fault:short_pulse_chain``.
+       The fault short_pulse_chain keeps two of the five stacked devices of each delay stage, in schematic and layout, and fails the row with a q_error of 1.0 at tt and ss in ``signoff run signoff/ppl_sg13g2.toml --only faults``.
    * - F9
      - The CI stage table left out the study, the routed block and the fault builds.
      - moderate
      - The stage table totals 51 min on 2 cores. Fault builds redo layout and extraction only, and the block runs beside the characterisation on the committed Liberty.
-     - .ci/run prints the time of the install, views, pytest and signoff stages. The fault builds are pending, ``library:fault:short_pulse_chain``, ``library:fault:open_keeper`` and ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
+     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout only. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
    * - F10
      - The gap between the device rows holds only one Metal1 wire, so P and PN cannot cross the latches of a bank on Metal1.
      - serious
@@ -85,53 +85,72 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A project test compares the pulse start and end from those arcs with an ngspice run at one grid point at tt and ss.
      - Generator arc test, pending, ``library:check:generator_arcs``.
 
-.. list-table:: Cases of the second review of the architecture
+.. list-table:: Findings of the second review
    :header-rows: 1
-   :widths: 4 18 32 24 10 12
+   :widths: 5 25 8 30 32
 
-   * - Case
+   * - Id
      - Failing case
-     - Simulation
+     - Severity
      - Fix
-     - Status
      - Covered by
-   * - 1
-     - A setup found by capture lets D arrive after the Q time that the Liberty promises.
-     - benches/late_data.sp at ss and 1 fF. The row ``late_data_cp3l_x1`` has no limit and serves the characteriser.
+   * - F13
+     - A setup found by capture lets an ``ff`` model accept D so late that Q moves well after the clk-Q that the Liberty gives for settled data, so STA launches Q early. benches/late_data.sp at ss and 1 fF gave clk-Q of 449 ps for D rising 330 ps after CLK against 298 ps settled on the schematic, and 458 and 440 ps on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0`` with and without ``--schematic``.
+     - serious
+     - Setup of ``ff`` and ``ff_bank`` cells is the latest D arrival with at most 10 % clk-Q push-out. The capture test stays for the ``latch`` model.
+     - The characteriser's setup search, described in doc/characterisation.rst. tests/test_characterise.py finds the 10 % point of a recorded push-out curve of CP3L_X1 at ss. The ``arcs`` check of ``signoff run signoff/ppl_sg13g2.toml`` re-simulates each setup table at one grid point and passes at tt and ss.
+   * - F14
+     - Hold judged by a missing Q edge misses a second write inside the window. benches/window_hold.sp at ss showed D falling 250 ps after CLK in a write cycle undoing the write, and D rising 200 ps after CLK in a cycle without a write setting Q, on the schematic and on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --corner ss --samples 0`` with and without ``--schematic``.
+     - serious
+     - Hold is judged by the value of Q after the window has closed, at the lightest load, in cycles with and without a write, and the Liberty takes the larger.
+     - The characteriser's hold search. The Liberty of CP3L_X1 gives a hold of 705 ps at tt and 1354 ps at ss for a falling D at the fastest slews, from ``python -m characterise build``, and the ``arcs`` check passes its hold at tt and ss.
+   * - F15
+     - P and PN have no wire limit, so a router or a clock buffer can skew the two pulses until a latch cannot write 0 while STA reports nothing.
+     - serious
+     - A wire load of 0.010 pF on each of P and PN, max_capacitance on both generator pins, min_pulse_width on PN, the shared fanout bench in all four combinations of 0 and 12.5 fF, and no clock tree or resizing on P and PN in the block.
+     - The locked row ``shared_fanout_csp3l_pg_x1`` with p_wire and pn_wire. Pending with the cells, ``ppl_sg13g2:spec:shared_fanout_csp3l_pg_x1`` and ``library:check:pulse_wiring``.
+   * - F16
+     - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
+     - serious
+     - Locked rows for D-Q and energy at activity 0, 0.5 and 1, at most 1 against sg13g2_dfrbp_1 at tt and ss, for CP3L_X1 and per bit for CSP3L_B4_X1. The clk-Q row stays the project's own.
+     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. The CP3L_X1 energy rows at activity 0 and 0.5 and the clk-Q row are pending with their figures, and the CSP3L_B4_X1 rows with the cell.
+   * - F17
+     - Energy from ideal CLK and D sources cancels, since a source takes back on one edge the charge that it gave on the other.
+     - moderate
+     - CLK and D are driven by sg13g2_inv_1 on separately metered supplies, less the same inverters unloaded.
+     - tests/test_energy_method.py gives 29.2 fJ a cycle for one sg13g2_inv_1 driving 20 fF, against 28.8 fJ for C V\ :sup:`2`.
 
-       On the schematic clk-Q is 449 ps with D rising 330 ps after CLK and 298 ps with D settled long before, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --schematic --corner ss --samples 0``. On the extracted netlist the same two figures are 458 ps and 440 ps, from ``signoff sim signoff/ppl_sg13g2.toml late_data_cp3l_x1 --corner ss --samples 0``.
+.. list-table:: Findings of the review of the amendments
+   :header-rows: 1
+   :widths: 5 25 8 30 32
 
-       The case holds. A setup taken from capture would let STA launch Q 151 ps early on the schematic and 18 ps early on the extracted netlist, whose window is longer.
-     - In the characteriser, the setup of ff and ff_bank cells is the latest D arrival with at most 10 % clk-Q push-out, searched in a bracket centred on the CLK edge. The capture test stays for the latch model only.
-     - not built yet
-     - Pending, ``library:check:setup_pushout``.
-   * - 2
-     - The hold criterion misses a second write while the window is still open.
-     - benches/window_hold.sp at ss and 1 fF, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --schematic --corner ss --samples 0``.
-
-       In a write cycle where D falls 250 ps after CLK, Q peaks at 0.35 V and ends at 0 V, so the write is undone. In a cycle without a write where D rises 200 ps after CLK, Q ends at 1.08 V. The late data is captured, so the failure is an edge and not a missing edge. The extracted run at ss, ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --corner ss --samples 0``, gives the same final values.
-
-       The case holds.
-     - Hold is judged by the final value of Q after the window has closed, at the lightest load, in cycles with and without a write. The larger of the two goes into the Liberty.
-     - not built yet
-     - Pending, ``library:check:hold_final_value``.
-   * - 3
-     - The P and PN wiring has no limit, and PN is never timed.
-     - None. CSP3L_PG_X1 and CSP3L_X1 are not built.
-     - P and PN each get a maximum wire load, a write bench at 1.25 times that load and max_capacitance on their generator pin. Neither net has buffers, and the PN pulse width is checked. The rule goes into the architecture for those cells.
-     - not built yet
-     - Pending, ``library:check:pulse_wiring``.
-   * - 4
-     - No row requires the cells to beat sg13g2_dfrbp_1 in delay or energy.
-     - benches/versus_dfrbp.sp on both schematics, from ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_cp3l_x1 --schematic --corner tt --samples 0`` and the same at ss. Every ratio is below 1: energy 0.74, 0.71 and 0.70 at activity 0, 0.5 and 1, D-Q 0.45 and clk-Q 0.93 at tt, and 0.72, 0.71, 0.70, 0.44 and 0.96 at ss. The CP3L_X1 schematic carries no drain and source areas, which favours it.
-
-       On the extracted netlists in ``signoff run signoff/ppl_sg13g2.toml`` the ratios are 1.12, 1.02, 0.99, 0.73 and 1.35 at tt, and 0.89, 0.90, 0.90, 0.73 and 1.40 at ss.
-     - The project's own rows ``versus_dfrbp_cp3l_x1_energy_a0``, ``_energy_a05``, ``_energy_a1``, ``_dq`` and ``_clkq`` on benches/versus_dfrbp.sp each hold the ratio of CP3L_X1 to sg13g2_dfrbp_1 under a limit of 1.
-     - fixed by the rows; three rows are still open
-     - The five ``versus_dfrbp_cp3l_x1`` rows. The energy rows at activity 0 and 0.5 and the clk-Q row are pending with their causes in signoff/pending.
-   * - 5
-     - Energy taken from ideal CLK and D sources cancels to zero.
-     - One sg13g2_inv_1 driving 20 fF takes 29.2 fJ a cycle after the unloaded inverter is subtracted, against 28.8 fJ for C V\ :sup:`2`, in tests/test_energy_method.py.
-     - benches/versus_dfrbp.sp drives CLK and D of both cells through identical sg13g2_inv_1 drivers on separately metered supplies and subtracts an unloaded copy of the drivers.
-     - fixed
-     - tests/test_energy_method.py, which checks the method against C V\ :sup:`2` on a known capacitor.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F18
+     - The push-out setup point lies far after CLK, so a bracket centred on CLK needs several moves, and uncounted moves would break the characterisation stage.
+     - serious
+     - The setup bracket starts at 1.1 times the settled clk-Q less the D-Q from the cell's own runs, the hold bracket at the window end less the same D-Q, and moves count toward the budget.
+     - tests/test_characterise.py finds the 10 % point of tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials without a move, and counts the trials of a move. The budget check passes with 225 trials at tt and 226 at ss in ``make characterise``.
+   * - F19
+     - A CSP3L latch is timed against P while its fall path follows PN, so a skew of P and PN moves the real setup and hold past the Liberty's.
+     - serious
+     - Latch setup and hold are searched with PN shifted both ways by the largest P to PN skew of the generator's arcs between 0 and 12.5 fF, and the Liberty takes the worst.
+     - Pending with CSP3L_X1 and CSP3L_PG_X1, ``library:check:latch_pn_skew``.
+   * - F20
+     - The locked D-Q and energy rows fail on the extracted CP3L_X1, and no core cell starts until every central row passes.
+     - serious
+     - CP3L_X1 gets its own floorplan and sizing work against the rows. A row still over 1 after three measured designs stays pending with their figures, and the core list may then start.
+     - Pending, the rows ``versus_dfrbp_cp3l_x1_energy_a0``, ``_energy_a05`` and ``_clkq`` in signoff/pending. The floorplan work has not started.
+   * - F21
+     - Setup is negative, so data arriving after CLK passes STA and is captured by the cell, while a positive-edge model samples the old D.
+     - moderate
+     - The models use ``$setuphold`` with delayed CLK and D and sample the delayed D.
+     - verilog/CP3L_X1.v is written so. Icarus Verilog 13 and Verilator make the delayed signals plain copies, so the test in tests/test_verilog.py that drives D inside the negative setup is an expected miss, listed as ``library:check:verilog_delayed_data``.
+   * - F22
+     - A CLK high width found with settled data is too short for data at the setup limit, which writes later.
+     - moderate
+     - The CLK high width is searched with D arriving at that table point's setup time.
+     - The characteriser's pulse width search. CP3L_X1 needs 190.8 ps at tt and 313.3 ps at ss, from ``python -m characterise build``, and the ``arcs`` check passes the widths at tt and ss.
