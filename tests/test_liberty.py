@@ -16,9 +16,7 @@ LIBRARY = "ppl_sg13g2_typ_1p20V_25C"
 
 
 def case():
-    result = json.loads((CASES / "results_cp3l_x1_tt.json").read_text())
-    # the characteriser gives each result its model kind, which the case file leaves out
-    return result
+    return json.loads((CASES / "results_cp3l_x1_tt.json").read_text())
 
 
 def write(folder, result=None):

@@ -1,4 +1,3 @@
-import json
 import re
 import shutil
 import subprocess
@@ -8,22 +7,11 @@ import pytest
 
 from characterise import liberty, verilog
 from characterise.liberty import LibertyError
+from test_liberty import LIBRARY, case, write
 
 CASES = Path(__file__).resolve().parent / "cases"
-LIBRARY = "ppl_sg13g2_typ_1p20V_25C"
 BENCH = CASES / "late_data_bench.v"
 CLOCK_TIME = 10.0
-
-
-def case():
-    result = json.loads((CASES / "results_cp3l_x1_tt.json").read_text())
-    # the characteriser gives each result its model kind, which the case file leaves out
-    return result
-
-
-def write_library(folder, result=None):
-    result = result or case()
-    return liberty.write([result], result["corner"], folder / f"{LIBRARY}.lib")
 
 
 def timing_of(path):
@@ -56,7 +44,7 @@ def without_group(path, opening, inner=None):
 # model text
 
 def test_model(tmp_path):
-    [path] = verilog.write(write_library(tmp_path), tmp_path / "verilog")
+    [path] = verilog.write(write(tmp_path), tmp_path / "verilog")
     assert path.name == "CP3L_X1.v"
     lines = path.read_text().splitlines()
     assert "generated" in lines[0] and "python -m characterise" in lines[0] and f"{LIBRARY}.lib" in lines[0]
@@ -69,7 +57,7 @@ def test_model(tmp_path):
 
 def test_delays_at_grid_point(tmp_path):
     result = case()
-    timing = timing_of(write_library(tmp_path, result))
+    timing = timing_of(write(tmp_path, result))
     row = [round(value * 1e9, 6) for value in result["axes"]["slew_s"]].index(verilog.CLOCK_SLEW)
     column = [round(value * 1e12, 6) for value in result["axes"]["load_f"]].index(verilog.LOAD)
     assert timing.rise == pytest.approx(result["clk_to_q"]["cell_rise"][row][column] * 1e9, rel=1e-6)
@@ -80,7 +68,7 @@ def test_grid_point_off_axis(tmp_path):
     result = case()
     result["axes"]["slew_s"][2] = 1e-10
     with pytest.raises(LibertyError, match="CLK slew 0.0966 is not a point of its axis"):
-        timing_of(write_library(tmp_path, result))
+        timing_of(write(tmp_path, result))
 
 
 # worst setup and hold, with the greater value in the first and in the second table
@@ -98,7 +86,7 @@ def constant(value):
 def test_worst_between_tables(tmp_path, kind, first, second, expected):
     result = case()
     result[f"{kind}_s"] = {"rise": constant(first), "fall": constant(second)}
-    assert getattr(timing_of(write_library(tmp_path, result)), kind) == pytest.approx(expected)
+    assert getattr(timing_of(write(tmp_path, result)), kind) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("kind, low, high", [("setup", -0.12e-9, -0.04e-9), ("hold", 0.25e-9, 0.33e-9)])
@@ -108,38 +96,38 @@ def test_worst_within_table(tmp_path, kind, low, high, position):
     table = constant(low)
     table[position[0]][position[1]] = high
     result[f"{kind}_s"] = {"rise": table, "fall": constant(low)}
-    assert getattr(timing_of(write_library(tmp_path, result)), kind) == pytest.approx(high * 1e9)
+    assert getattr(timing_of(write(tmp_path, result)), kind) == pytest.approx(high * 1e9)
 
 
 def test_empty_window(tmp_path):
     result = case()
     result["setup_s"] = {"rise": constant(-0.30e-9), "fall": constant(-0.30e-9)}
     with pytest.raises(LibertyError, match="leave no window"):
-        timing_of(write_library(tmp_path, result))
+        timing_of(write(tmp_path, result))
 
 
 # rejected libraries
 
 def test_garbled_line(tmp_path):
-    path = edited(write_library(tmp_path), "delay_model : table_lookup;", "delay_model table_lookup")
+    path = edited(write(tmp_path), "delay_model : table_lookup;", "delay_model table_lookup")
     with pytest.raises(LibertyError, match=r":3: unparsed line: delay_model table_lookup"):
         verilog.write(path, tmp_path / "verilog")
 
 
 def test_garbled_value(tmp_path):
-    path = edited(write_library(tmp_path), '"0.20858, 0.21758,', '"0.20858, 0.21758x,')
+    path = edited(write(tmp_path), '"0.20858, 0.21758,', '"0.20858, 0.21758x,')
     with pytest.raises(LibertyError, match="values holds a value that is no number"):
         verilog.write(path, tmp_path / "verilog")
 
 
 def test_short_values(tmp_path):
-    path = edited(write_library(tmp_path), '"0.20858, 0.21758,', '"0.21758,')
+    path = edited(write(tmp_path), '"0.20858, 0.21758,', '"0.21758,')
     with pytest.raises(LibertyError, match="another shape than its index"):
         verilog.write(path, tmp_path / "verilog")
 
 
 def test_unclosed_group(tmp_path):
-    path = write_library(tmp_path)
+    path = write(tmp_path)
     path.write_text(path.read_text().rstrip().removesuffix("}") + "\n")
     with pytest.raises(LibertyError, match="ends inside library"):
         verilog.write(path, tmp_path / "verilog")
@@ -151,7 +139,7 @@ def test_unclosed_group(tmp_path):
     ("ff (IQ, IQN) {", None, "has no ff group"),
 ])
 def test_missing_group(tmp_path, opening, inner, message):
-    path = without_group(write_library(tmp_path), opening, inner)
+    path = without_group(write(tmp_path), opening, inner)
     with pytest.raises(LibertyError, match=message):
         verilog.write(path, tmp_path / "verilog")
     assert not (tmp_path / "verilog" / "CP3L_X1.v").exists()
@@ -186,7 +174,7 @@ def simulate(folder, model, data_time):
 
 @pytest.fixture
 def model(tmp_path):
-    [path] = verilog.write(write_library(tmp_path), tmp_path / "verilog")
+    [path] = verilog.write(write(tmp_path), tmp_path / "verilog")
     return path
 
 
