@@ -195,11 +195,7 @@ def test_limits_without_corners_fail(tmp_path):
 
 # ff write check
 
-def test_fast_write_passes_on_the_schematic(tmp_path):
-    cell = cells.CELLS["CP3L_X1"]
-    assert write_check.fast_write(cell, tmp_path, netlist=spice.ROOT / "cells" / "CP3L_X1.spice") < 0.1
-
-
+# the passing case is the build itself, which runs the check on the extracted netlist
 def test_fast_write_fails_on_a_short_pulse(tmp_path):
     cell = cells.CELLS["CP3L_X1"]
     with pytest.raises(spice.CharacteriseError, match="fails the pulse write with the ff models"):
