@@ -23,7 +23,7 @@ On a fresh machine, three commands build and check the library.
 
 `make` creates a Python 3.12 virtual environment in .venv with uv, installs the packages from PyPI and builds every view into build/. The environment holds gdsfactory 9.51 and ihp-gdsfactory 2.0.1. The latter is installed with `--no-deps` because the generator only reads its layer map. uv does not download an interpreter, so Python 3.12 must already be on the machine. If it is not found on PATH or through pyenv, name it with `make PYTHON=/path/to/python3.12`.
 
-`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core and takes about ten minutes on two cores. doc/characterisation.rst describes the method.
+`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core and took about six minutes on two cores in CI. doc/characterisation.rst describes the method.
 
 `make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
 
