@@ -21,7 +21,7 @@ SETTLE = 3.0 * NS
 QUIET_DATA = 2.6 * NS
 # trials that judge a value rather than time an edge take a coarser step
 JUDGE_STEP = 10e-12
-# a Q edge that follows a clock edge by more than this is no clk-Q: the window is far shorter
+# setup allows clk-Q to grow to this share of the settled clk-Q
 PUSH_OUT = 1.1
 
 
@@ -279,21 +279,20 @@ class Cell:
         clkq = {(slew, edge): delay_tables[f"cell_{edge}"][SLEWS.index(slew)][0]
                 for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")}
         points = [(data_slew, clock_slew) for data_slew in CONSTRAINT_SLEWS for clock_slew in CONSTRAINT_SLEWS]
-        # d-q at each point and the windows at each clock slew, for the brackets
-        # d-q is taken with D arriving at the push-out limit, near the least d-q of a late arrival
+        # d-q at each point, with D at the push-out limit near its least, and the windows at each clock slew
         reference = [self.constraint_trial(clock_slew, data_slew, "dq", edge, PUSH_OUT * clkq[clock_slew, edge])
                      for data_slew, clock_slew in points for edge in ("rise", "fall")]
         reference += [self.constraint_trial(clock_slew, CONSTRAINT_SLEWS[0], "window", edge, 0.0, "quiet")
                       for clock_slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]
         values = self.run_split("constraints", reference, len(points))
         dqs, windows, resets = {}, {}, []
-        for trial, value, (data_slew, clock_slew, edge) in zip(reference, values, [
-                (data_slew, clock_slew, edge) for data_slew, clock_slew in points for edge in ("rise", "fall")]):
+        written = [(data_slew, clock_slew, edge) for data_slew, clock_slew in points for edge in ("rise", "fall")]
+        for trial, value, key in zip(reference[:len(written)], values, written):
             if "q_time" not in value:
                 raise spice.CharacteriseError(f"{self.cell.name} at {self.corner.name}: D at the push-out limit after CLK "
                                               f"was not written in {self.folder / 'constraints'}")
-            dqs[data_slew, clock_slew, edge] = value["q_time"] - trial.d_time
-        for value, (clock_slew, edge) in zip(values[len(points) * 2:], [(slew, edge) for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]):
+            dqs[key] = value["q_time"] - trial.d_time
+        for value, (clock_slew, edge) in zip(values[len(written):], [(slew, edge) for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]):
             windows[clock_slew, edge] = value["window_end"] - EDGE_B
             if clock_slew == PULSE_SLEW:
                 resets += [value[f"reset{index}"] - EDGE_B - HIGH for index in range(len(self.cell.reset))]
