@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import budget, cells, groups, spice, write_check
+from . import budget, cells, groups, liberty, spice, verilog, write_check
 
 ROOT = spice.ROOT
 
@@ -81,7 +81,6 @@ def main():
         print(f"{cell} {corner}: {figures['trials']} trials, {figures['cpu_s']:.0f} s CPU, {figures['wall_s']:.0f} s")
         (work / cell / corner / "results.json").write_text(json.dumps(result, indent=1) + "\n")
     budget.check(results.values())
-    from . import liberty, verilog
     for corner in chosen:
         path = arguments.out / "lib" / corner.name / f"{corner.library}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)

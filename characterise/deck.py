@@ -43,9 +43,6 @@ class Trial:
     def charge(self, name, source, start, end):
         self.measures.append(f"meas tran {name} integ i({source}) from={start:.6g} to={end:.6g}")
 
-    def average(self, name, source, start, end):
-        self.measures.append(f"meas tran {name} avg i({source}) from={start:.6g} to={end:.6g}")
-
     def crossing(self, name, node, level, edge, after=0.0):
         self.measures.append(f"meas tran {name} when {node}={level:.6g} {edge}=last td={after:.6g}")
 

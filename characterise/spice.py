@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .liberty import library_name
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ppl_sg13g2.limits.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -29,10 +31,7 @@ class Corner:
 
     @property
     def library(self):
-        kind = {"tt": "typ", "ss": "slow", "ff": "fast"}[self.process]
-        volts = f"{self.vdd:.2f}".replace(".", "p")
-        degrees = f"{self.temp:g}".replace("-", "m")
-        return f"ppl_sg13g2_{kind}_{volts}V_{degrees}C"
+        return library_name(self.process, self.vdd, self.temp)
 
 
 # ff is not in the specification yet, and its figures are the kit's fast_1p32V_m40C
