@@ -9,7 +9,8 @@ class Search:
     """The least passing value of a test that passes above a boundary, by bisection of a bracket.
 
     Both ends are tried first and must disagree. While they agree the bracket moves by its own width toward the
-    boundary, at most MOVES times. A floor stops the search where the test has no meaning below it.
+    boundary, at most MOVES times. Each move costs one bisection step, so that no search takes more than
+    2 + STEPS trials. A floor stops the search where the test has no meaning below it.
     """
 
     def __init__(self, name, centre, floor=None, width=BRACKET, steps=STEPS, moves=MOVES):
@@ -56,6 +57,7 @@ class Search:
             raise spice.CharacteriseError(f"{self.name}: both ends {side} from {self.low * 1e12:.1f} to "
                                           f"{self.high * 1e12:.1f} ps after {MOVES} moves")
         self.moves_left -= 1
+        self.steps_left -= 1
         if low:
             self.low, self.high = self.low - self.width, self.low
             if self.floor is not None and self.low < self.floor:

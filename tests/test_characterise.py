@@ -28,16 +28,17 @@ def test_bisection_finds_the_boundary_within_a_step():
     assert found.trials == 2 + STEPS
 
 
-def test_bracket_moves_toward_the_boundary_and_counts():
+def test_bracket_moves_toward_the_boundary_and_each_move_costs_a_step():
     found = drive(Search("hold", 0.0), boundary_test(-100 * PS))
-    assert -100 * PS <= found.result <= -100 * PS + BRACKET / 2 ** STEPS
-    assert found.trials == 2 + 2 + STEPS
+    assert -100 * PS <= found.result <= -100 * PS + BRACKET / 2 ** (STEPS - 2)
+    assert found.trials == 2 + STEPS
 
 
 def test_boundary_just_inside_the_last_move():
     edge = -BRACKET / 2 - MOVES * BRACKET + 0.5 * PS
     found = drive(Search("hold", 0.0), boundary_test(edge))
-    assert found.result == pytest.approx(edge, abs=BRACKET / 2 ** STEPS)
+    assert edge <= found.result <= edge + BRACKET / 2 ** (STEPS - MOVES)
+    assert found.trials == 2 + STEPS
 
 
 def test_boundary_just_past_the_last_move_stops():
@@ -72,8 +73,9 @@ def test_searches_run_together_in_rounds():
     first, second = Search("a", 0.0), Search("b", 0.0)
     rounds = search.run([first, second], lambda asked: [value >= (5 * PS if found is first else -90 * PS) for found, value in asked])
     assert first.result == pytest.approx(5 * PS, abs=1 * PS)
-    assert second.result == pytest.approx(-90 * PS, abs=1 * PS)
-    assert rounds == 1 + 1 + STEPS
+    assert -90 * PS <= second.result <= -90 * PS + BRACKET / 2 ** (STEPS - 1)
+    # the second search moves once and bisects one step less, so both end in the same round
+    assert rounds == 1 + STEPS
 
 
 # a recorded push-out curve of CP3L_X1 at ss
