@@ -12,7 +12,7 @@ class Cell:
     name: str
     kind: str
     footprint: str
-    # for each D edge, the pulse node that lets D through in that direction, and its edge at the window's end
+    # for each D edge, the node and edge that close the window in which D gets through
     window_end: dict
     # the chain nodes that must be back at rest after CLK falls before the next edge can make a pulse
     reset: tuple
@@ -35,6 +35,6 @@ class Cell:
 
 
 CELLS = {
-    "CP3L_X1": Cell("CP3L_X1", "ff", "cp3l", window_end={"rise": ("rise", "fall"), "fall": ("fall_n", "rise")},
+    "CP3L_X1": Cell("CP3L_X1", "ff", "cp3l", window_end={"rise": ("clk_delay_n", "fall"), "fall": ("clk_delay_n", "fall")},
                     reset=(("clk_delay", "fall"), ("clk_delay_n", "rise"))),
 }

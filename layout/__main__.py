@@ -1,7 +1,7 @@
 import argparse
 import pathlib
 
-from . import lef, template
+from . import lef, schematic, template
 from .cells import cp3l
 
 CELLS = {"CP3L_X1": cp3l}
@@ -14,7 +14,7 @@ def main():
     parser.add_argument("--out", default="build", type=pathlib.Path)
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     arguments = parser.parse_args()
-    for folder in ("gds", "lef"):
+    for folder in ("gds", "lef", "cells"):
         (arguments.out / folder).mkdir(parents=True, exist_ok=True)
     macros = []
     for name in arguments.cells:
@@ -23,6 +23,7 @@ def main():
         drawing.component().write_gds(arguments.out / "gds" / f"{name}.gds", with_metadata=False)
         macro = lef.write(drawing, module.PORTS, module.DIRECTIONS, placement.width)
         (arguments.out / "lef" / f"{name}.lef").write_text(lef.library([macro], GENERATOR))
+        (arguments.out / "cells" / f"{name}.spice").write_text(schematic.write(name, placement, module.PORTS, GENERATOR))
         macros.append(macro)
         print(f"{name}: {placement.width / 1000:.2f} um by {template.HEIGHT / 1000:.2f} um")
     if set(arguments.cells) == set(CELLS):

@@ -100,6 +100,13 @@ def place(columns, rows, keep):
     placement.x.append(x)
     for gap in range(1, len(columns)):
         x += max(_pitch(row, gap, placement.gate(kind, gap - 1), placement.gate(kind, gap), internal) for kind, row in rows.items())
+        # contacts at a break line up in both rows, so the widest spacing on each side sets the pitch
+        breaks = [kind for kind, row in rows.items() if isinstance(row.gaps[gap], tuple)]
+        if breaks:
+            left = max(_side_space(placement.gate(kind, gap - 1).width) for kind in breaks)
+            right = max(_side_space(placement.gate(kind, gap).width) for kind in breaks)
+            x = max(x, placement.x[-1] + HALF_GATE + left + 2 * (rules.CONT + rules.CONT_ACTIVE_ENCLOSURE) + rules.ACT_SPACE
+                    + right + HALF_GATE)
         placement.x.append(x)
     right = x + max(_end_space(placement.gate(kind, len(columns) - 1)) for kind in rows) + template.ACTIVE_MARGIN
     placement.width = -(-right // template.SITE) * template.SITE
@@ -168,34 +175,53 @@ def draw(drawing, placement):
 
 
 def _draw_row(drawing, placement, kind):
-    row = placement.rows[kind]
-    last = len(placement.columns) - 1
     for index, x in enumerate(placement.x):
         gate = placement.gate(kind, index)
         y0, y1 = placement.channel(kind, index)
         drawing.box("Activ", x - HALF_GATE, y0, x + HALF_GATE, y1)
         drawing.box("GatPoly", x - HALF_GATE, y0 - rules.POLY_ENDCAP, x + HALF_GATE, y1 + rules.POLY_ENDCAP, gate.net)
-    for gap, entry in enumerate(row.gaps):
-        left = (placement.gate(kind, gap - 1), placement.x[gap - 1] + HALF_GATE) if gap > 0 else None
-        right = (placement.gate(kind, gap), placement.x[gap] - HALF_GATE) if gap <= last else None
-        if isinstance(entry, tuple) or left is None or right is None:
-            for side, ends, direction in (("left", left, 1), ("right", right, -1)):
-                if ends is None:
-                    continue
-                x, ys, net = placement.contact(kind, gap, side if isinstance(entry, tuple) else None)
-                far = x + direction * (rules.CONT // 2 + rules.CONT_ACTIVE_ENCLOSURE)
-                _region(drawing, kind, ends[1], ends[0].width, far, None)
-                _contact_strip(drawing, x, ys, net)
-            continue
-        if (kind, gap) not in placement.contacts:
-            drawing.box("Activ", left[1], _height(kind, left[0].width)[0], right[1], _height(kind, left[0].width)[1])
-            continue
-        _region(drawing, kind, left[1], left[0].width, right[1], right[0].width)
-        x, ys, net = placement.contacts[kind, gap]
-        _contact_strip(drawing, x, ys, net)
+    for gap in range(len(placement.rows[kind].gaps)):
+        for side in _sides(placement, kind, gap):
+            for box in _gap_boxes(placement, kind, gap, side):
+                drawing.box("Activ", *box)
+            if (kind, gap) in placement.contacts:
+                _contact_strip(drawing, *placement.contact(kind, gap, side))
 
 
-def _region(drawing, kind, start, start_width, end, end_width):
+def _ends(placement, kind, gap):
+    """The gates on the left and right of a gap, each with its edge towards the gap, or None at a row end."""
+    last = len(placement.columns) - 1
+    left = (placement.gate(kind, gap - 1), placement.x[gap - 1] + HALF_GATE) if gap > 0 else None
+    right = (placement.gate(kind, gap), placement.x[gap] - HALF_GATE) if gap <= last else None
+    return left, right
+
+
+def _sides(placement, kind, gap):
+    """The strip ends at a break or a row end, by side; a single None where the diffusion runs through."""
+    left, right = _ends(placement, kind, gap)
+    if isinstance(placement.rows[kind].gaps[gap], tuple):
+        return ["left", "right"]
+    if left is None:
+        return ["right"]
+    if right is None:
+        return ["left"]
+    return [None]
+
+
+def _gap_boxes(placement, kind, gap, side):
+    """The diffusion at a gap: the strip end on `side`, or the region that both gates share."""
+    left, right = _ends(placement, kind, gap)
+    if side is not None:
+        own, direction = (left, 1) if side == "left" else (right, -1)
+        x = placement.contact(kind, gap, side if isinstance(placement.rows[kind].gaps[gap], tuple) else None)[0]
+        far = x + direction * (rules.CONT // 2 + rules.CONT_ACTIVE_ENCLOSURE)
+        return _region_boxes(kind, own[1], own[0].width, far, None)
+    if (kind, gap) not in placement.contacts:
+        return [(left[1], _height(kind, left[0].width)[0], right[1], _height(kind, left[0].width)[1])]
+    return _region_boxes(kind, left[1], left[0].width, right[1], right[0].width)
+
+
+def _region_boxes(kind, start, start_width, end, end_width):
     """Diffusion between a gate edge at `start` and a gate edge or strip end at `end`.
 
     The diffusion is as tall as the taller gate, and at least a contact's height; next to a
@@ -206,13 +232,33 @@ def _region(drawing, kind, start, start_width, end, end_width):
     direction = 1 if end > start else -1
     inner_start = start
     inner_end = end
+    boxes = []
     if start_width < tall:
         inner_start = start + direction * rules.POLY_ACTIVE_SPACE
-        drawing.box("Activ", start, _height(kind, start_width)[0], inner_start, _height(kind, start_width)[1])
+        boxes.append((start, _height(kind, start_width)[0], inner_start, _height(kind, start_width)[1]))
     if end_width is not None and end_width < tall:
         inner_end = end - direction * rules.POLY_ACTIVE_SPACE
-        drawing.box("Activ", inner_end, _height(kind, end_width)[0], end, _height(kind, end_width)[1])
-    drawing.box("Activ", inner_start, _height(kind, tall)[0], inner_end, _height(kind, tall)[1])
+        boxes.append((inner_end, _height(kind, end_width)[0], end, _height(kind, end_width)[1]))
+    boxes.append((inner_start, _height(kind, tall)[0], inner_end, _height(kind, tall)[1]))
+    return [(min(x0, x1), y0, max(x0, x1), y1) for x0, y0, x1, y1 in boxes]
+
+
+def diffusion(placement, kind, gap, side):
+    """(area, perimeter) in nm2 and nm of the diffusion at a gap, as drawn, on `side` of it.
+
+    A region shared by two gates is split evenly between them. The perimeter leaves out the
+    gate edges and then takes the device's own width once, as the extractor counts it.
+    """
+    left, right = _ends(placement, kind, gap)
+    own = left if side == "left" else right
+    if _sides(placement, kind, gap) == [None]:
+        boxes, share, edges = _gap_boxes(placement, kind, gap, None), 2, left[0].width + right[0].width
+    else:
+        boxes, share, edges = _gap_boxes(placement, kind, gap, side), 1, own[0].width
+    merged = wire.region([(box, None) for box in boxes])
+    area = sum(polygon.area() for polygon in merged.each())
+    perimeter = sum(polygon.perimeter() for polygon in merged.each()) - edges
+    return area / share, perimeter / share + own[0].width
 
 
 def _contact_strip(drawing, x, ys, net):

@@ -6,7 +6,7 @@ from pathlib import Path
 import gdsfactory as gf
 import pytest
 
-from layout import lef, rules, stack, template, wire
+from layout import lef, rules, schematic, stack, template, wire
 from layout.cells import cp3l
 from layout.stack import Column, Gate, Row
 
@@ -141,3 +141,28 @@ def test_device_rows_keep_the_well_and_implant_rules():
     assert max(column.p.width for column in cp3l.columns()) <= widest_p
     assert max(column.n.width for column in cp3l.columns()) <= widest_n
     assert min(widths) >= 150
+
+
+def test_committed_schematic_is_the_built_one(tmp_path):
+    built = build(tmp_path)
+    assert (ROOT / "cells" / "CP3L_X1.spice").read_text() == (built / "cells" / "CP3L_X1.spice").read_text()
+
+
+def test_diffusion_of_each_kind_of_gap():
+    # the figures are those that Magic gives for the same shapes in the kit's extraction
+    columns = [Column(Gate(net, 150), Gate(net, 150)) for net in ("a", "b", "c")]
+    rows = {"p": Row("p", ["VDD", "inner", "out", "VDD"]), "n": Row("n", ["VSS", "lower", "out", "VSS"])}
+    placement = stack.place(columns, rows, keep=set())
+    assert stack.diffusion(placement, "p", 1, "left") == (13500, 330)
+    assert stack.diffusion(placement, "p", 1, "right") == (13500, 330)
+    assert stack.diffusion(placement, "p", 2, "left") == (55500, 740)
+    assert stack.diffusion(placement, "p", 0, "right") == (100500, 1340)
+
+
+def test_schematic_names_every_terminal_of_a_break():
+    columns = [Column(Gate("a", 300), Gate("a", 150)), Column(Gate("b", 150), Gate("b", 300))]
+    rows = {"p": Row("p", ["VDD", ("x", "y"), "VDD"]), "n": Row("n", ["VSS", ("x", "y"), "VSS"])}
+    text = schematic.write("T", stack.place(columns, rows, keep=set()), ("x", "y", "VDD", "VSS"), "a test")
+    devices = [line.split()[:5] for line in text.splitlines() if line.startswith("X")]
+    assert devices == [["XP0", "VDD", "a", "x", "VDD"], ["XP1", "y", "b", "VDD", "VDD"],
+                       ["XN0", "VSS", "a", "x", "VSS"], ["XN1", "y", "b", "VSS", "VSS"]]
