@@ -30,7 +30,7 @@ Inputs are straight ramps whose 20 % to 80 % time is the slew. A trial has one c
    * - Q read after edge B in constraint trials
      - 3.0 ns after the edge
 
-The CLK high time exceeds the longest window, 1.77 ns after the clock edge at ss with the slowest clock, so no trial ends its pulse through the falling clock unless it means to. Delay trials take a 5 ps step. Trials that judge a value rather than time an edge take 10 ps.
+The CLK high time exceeds the longest window, 1.31 ns after the clock edge at ss with the slowest clock, so no trial ends its window through the falling clock unless it means to. Delay trials take a 5 ps step. Trials that judge a value rather than time an edge take 10 ps.
 
 Groups
 ------
@@ -76,9 +76,9 @@ Constraints
 
 Setup is the latest D arrival at which Q still reaches its 50 % point no later than 1.1 times the settled clk-Q of that clock slew at the lightest load, so that a timing tool that launches Q at the settled clk-Q is never early. Hold is the earliest time after CLK from which a change of D no longer changes Q, judged by the value of Q after the window has closed at the lightest load. In a cycle without a write Q must also stay within 10 % of its rail throughout. A hold is searched in a cycle without a write and then tried once in a cycle with a write at that value. Where the write fails there, it is searched from that value upward, and the Liberty takes the larger.
 
-Each search bisects a 64 ps bracket in six steps to 1 ps and reports the passing end. Both ends are simulated first and must disagree. While they agree the bracket moves by its width toward the boundary, at most four times, and then the build stops and names the deck. Moves count as trials.
+Each search bisects a 64 ps bracket in six steps to 1 ps and reports the passing end. Both ends are simulated first and must disagree. While they agree the bracket moves by its width toward the boundary, at most four times, and then the build stops and names the deck. Each move takes the place of one bisection step, so a search never takes more than eight trials, and a search that moved once ends within 2 ps.
 
-The brackets start from reference trials in the same group. Setup starts at 1.1 times the settled clk-Q less the D-Q of D arriving at that time. Hold starts at the end of the pulse that D would pass, taken in a cycle without a write, less the same D-Q. The first grid point pays for any bracket moves, and the other three start where it ended, shifted by its error.
+The brackets start from reference trials in the same group. Setup starts at 1.1 times the settled clk-Q less the D-Q of D arriving at that time. Hold starts at the end of the window, where clk_delay_n falls through half the supply in a cycle without a write, less the same D-Q. The first grid point pays for any bracket moves, and the other three start where it ended, shifted by its error.
 
 Pulse width
 ~~~~~~~~~~~
@@ -115,67 +115,62 @@ The characteriser prints the trials and CPU seconds of every cell and corner, an
      - Trials
      - CPU
      - Wall
-   * - ``taskset -c 0,1 python -m characterise build --corners ss --jobs 2``
-     - ss
-     - 226
-     - 239 s
-     - 135 s
-   * - ``taskset -c 2,3 python -m characterise build --jobs 2``
+   * - ``python -m characterise build --jobs 7``, on 8 cores
      - tt
-     - 225
-     - 219 s
-     - 240 s for both corners
+     - 262
+     - 364 s
+     - 132 s for both corners
    * - same run
      - ss
-     - 226
-     - 244 s
+     - 270
+     - 407 s
      -
 
-A trial costs about 1.05 s of CPU, more than the 0.4 s that the budget table assumed, because the window of CP3L_X1 is long and every trial runs to the end of it.
+A trial costs about 1.4 s of CPU, more than the 0.4 s that the budget table assumed, because the window of CP3L_X1 is long and every trial runs to the end of it. CI times the whole stage on its 2 cores.
 
 Results
 -------
 
-.. list-table:: CP3L_X1, from ``taskset -c 2,3 python -m characterise build --jobs 2``
+.. list-table:: CP3L_X1, from ``python -m characterise build --jobs 7``
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
    * - clk-Q rise and fall, 0.0186 ns, 0.001 pF
-     - 248.8 and 228.2 ps
-     - 405.3 and 372.2 ps
+     - 107.7 and 142.9 ps
+     - 177.8 and 236.2 ps
    * - clk-Q rise and fall, 0.0966 ns, 0.0234 pF
-     - 346.7 and 335.0 ps
-     - 544.0 and 529.5 ps
+     - 211.1 and 222.3 ps
+     - 326.1 and 351.0 ps
    * - setup, D rising and falling, fastest slews
-     - -200.9 and -26.1 ps
-     - -332.2 and -38.7 ps
+     - 5.8 and 66.4 ps
+     - 8.2 and 107.4 ps
    * - setup, worst of the table
-     - 89.1 ps
-     - 48.9 ps
+     - 168.1 ps
+     - 230.7 ps
    * - hold, D rising and falling, fastest slews
-     - 441.6 and 705.1 ps
-     - 854.0 and 1354.1 ps
+     - 523.8 and 429.1 ps
+     - 989.3 and 841.5 ps
    * - hold, worst of the table
-     - 799.1 ps
-     - 1469.1 ps
+     - 604.4 ps
+     - 1091.1 ps
    * - CLK high and low width
-     - 190.8 and 149.8 ps
-     - 313.3 and 239.8 ps
+     - 114.9 and 131.2 ps
+     - 188.2 and 238.2 ps
    * - CLK and D capacitance, rise
-     - 3.04 and 6.14 fF
-     - 2.90 and 6.04 fF
+     - 4.52 and 4.75 fF
+     - 4.50 and 4.69 fF
    * - mean leakage
      - 187 pW
-     - 1069 pW
+     - 1052 pW
 
-A negative setup means that D may arrive after CLK and still be captured. The hold of CP3L_X1 is long because its window is long, and the fall pulse outlasts the rise pulse. A falling D must wait until the fall pulse closes, 0.7 ns after CLK at tt and 1.35 ns at ss.
+The setup is positive because D sits at the rail end of each write stack, and the fall stack takes D through the data inverter. The hold of CP3L_X1 is long because its window is long. A change of D must wait until clk_delay_n has closed both stacks, 0.73 ns after CLK at tt and 1.31 ns at ss with the slowest clock.
 
 Checks of the method
 --------------------
 
-tests/test_characterise.py holds the short tests of the searches, the result reader and the budget, and three checks against hand figures. Adding 20 fF to CLK in the schematic must raise the CLK capacitance by 20 fF within 5 % and leave D alone. Adding 20 fF to clk_n must raise the CLK fall energy by C V\ :sup:`2` within 10 % and leave the rise energy alone, since clk_n rises when CLK falls. The setup search must find the 10 % point of the push-out curve recorded in tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials with no move. The ff write check must fail on tests/cases/CP3L_X1_short_chain.spice, whose delay stages are single devices.
+tests/test_characterise.py holds the short tests of the searches, the result reader and the budget, and three checks against hand figures. Adding 20 fF to CLK in the schematic must raise the CLK capacitance by 20 fF within 5 % and leave D alone. Adding 20 fF to clk_n must raise the CLK fall energy by C V\ :sup:`2` within 10 % and leave the rise energy alone, since clk_n rises when CLK falls. The setup search must find the 10 % point of the push-out curve recorded in tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials with no move. The ff write check must fail on tests/cases/CP3L_X1_short_chain.spice, the schematic with the fault short_pulse_chain applied, whose delay stages switch through single devices.
 
 The sign-off re-simulates the delay and slew tables, the constraints, capacitance, energy and leakage in its ``arcs`` check.
 

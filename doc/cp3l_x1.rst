@@ -1,7 +1,7 @@
 CP3L_X1
 =======
 
-CP3L_X1 is a positive-edge pulsed latch with its own conditional pulse generator. A rising CLK opens a window whose length is set by a delay chain. During the window only the path that can change Q is pulsed, so Q is written through a push-pull output stage and a clocked keeper holds it between writes.
+CP3L_X1 is a positive-edge pulsed latch with its own conditional pulse generator. A rising CLK opens a window whose length is set by a delay chain. During the window only the stack that can change Q conducts, so Q is written through a push-pull output stage and a clocked keeper holds it between writes.
 
 Ports
 -----
@@ -28,27 +28,115 @@ Ports
 Circuit
 -------
 
-The schematic is cells/CP3L_X1.spice, 44 devices of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um.
+The schematic cells/CP3L_X1.spice has 44 devices of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. It is written by ``python -m layout build`` from the column list of layout/cells/cp3l.py, from which the layout is drawn as well. Every device carries the drain and source areas and perimeters of its diffusion as the generator draws it. A region shared by two gates is split evenly between them, as Magic splits it.
 
-A clock inverter gives clk_n. Two delay stages follow it. The first slows only the rising edge through five stacked PMOS of 0.15 um and gives clk_delay, and the second slows only the falling edge through five stacked NMOS of 0.15 um and gives clk_delay_n. Stacked narrow devices were chosen over a longer inverter chain because they give the same delay with less switched capacitance.
+A clock inverter gives clk_n. Two delay stages follow it. The first slows only the rising edge through five stacked PMOS of 0.15 um and gives clk_delay, and the second slows only the falling edge through five stacked NMOS of 0.15 um and gives clk_delay_n. The window is the time in which CLK and clk_delay_n are both high.
 
-The fall pulse fall_n is a NAND of CLK, clk_delay_n and qd, with CLK on the device next to the output. The rise pulse rise is a NOR of clk_n, clk_delay and qd, with clk_n next to the output. Both are complete static gates, so a change of qd ends the active pulse at once. This is where the cell differs from the pseudo gates of the published circuit, which leave the pulse node floating when qd changes.
+Each side of the output has one write stack of four NMOS of 0.5 um in series, with CLK next to the output node, then clk_delay_n, the condition on Q and the data at the rail. Four PMOS of 0.15 um in parallel pull the node back high, so the node never floats.
 
-The fall path gives r as the NOR of D and fall_n, and the rise path gives s as the NAND of D and rise. Both are complete gates, so neither node floats while its pulse is active and D moves. The output stage drives Q from an NMOS of 0.74 um gated by r and a PMOS of 1.12 um gated by s. The keeper is an inverter from qb back to Q whose pull-up is in series with a PMOS gated by r and whose pull-down is in series with an NMOS gated by s, so it never fights the output device that is writing. qb and qd come from two inverters on Q.
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Pulled low while the window is open and
+     - Drives
+   * - fall_n
+     - qd is high (Q is 1) and data_n is high (D is 0)
+     - the r inverter of 0.8 um and 0.3 um, whose output gates the 0.74 um output NMOS
+   * - s
+     - qb is high (Q is 0) and D is high
+     - the 1.12 um output PMOS
+
+So the stack that could change Q conducts only in a cycle where D differs from Q, and nothing but the clock and the chain switches in a cycle without a write. Once Q has switched, qd or qb leaves its stack and the write ends. The fall side ends on qd, two inverters after Q, and the rise side on qb, one inverter after Q. data_n comes from a data inverter of 0.3 um and 0.15 um.
+
+The keeper is an inverter from qb back to Q whose pull-up is in series with a PMOS gated by r and whose pull-down is in series with an NMOS gated by s, so it never fights the output device that is writing.
+
+This is where the cell differs from the published circuit, which has separate conditional pulse gates (a pseudo-NAND and a pseudo-NOR gated by QD) feeding split path gates. Here the condition and the data share one stack per side. The rise pulse of the published circuit needs a fourth stage, and its NOR has three PMOS in series, which in this kit left the extracted cell of the first floorplan at 1.35 times the clk-Q of sg13g2_dfrbp_1.
 
 Window and write
 ----------------
 
-The window must cover the write of the bench load at ss. The chain was sized on the schematic for the write of 50 fF at a CLK slew of 375 ps at ss. The schematic still writes 80 fF there and fails at 90 fF, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss --samples 0 --at cload=70f,80f,90f``. The extracted cell writes 110 fF, as the design review gives under finding F8. While the window is open the latch is transparent, so the hold time of a cycle without a write is the window itself.
+The window must cover the write of the bench load at ss. The chain is the one sized for the earlier circuit, and the stacks write faster, so the window now has margin. The extracted cell writes 150 fF at ss with a CLK slew of 375 ps (``q_error`` 0.039 VDD), from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f,150f``. The schematic of an earlier sizing with stacks of 0.8 um wrote 130 fF and failed at 150 fF in the same run with ``--schematic``. On that schematic, taking the rise side's condition from a fourth inverter after qd in place of qb left Q 0.14 VDD from its rail at 150 fF, against 0.98 VDD with qb, and both wrote 130 fF. qb was kept for its two devices fewer. While the window is open the latch is transparent, so the hold time of a cycle without a write is the window itself.
 
 Layout
 ------
 
-The cell is 14.88 um by 3.78 um, 31 sites, and 56.25 um\ :sup:`2` against 52.62 um\ :sup:`2` of sg13g2_dfrbp_1. From left to right it holds the fall path NOR, the fall pulse NAND with the clock inverter, the delay chain, the rise pulse NOR, the rise path NAND, the output stage with the keeper and the qb inverter, and the qd inverter. The generator in layout/cells/cp3l.py lists every column and route.
+The cell is 14.88 um by 3.78 um, 31 sites, and 56.25 um\ :sup:`2` against 52.62 um\ :sup:`2` of sg13g2_dfrbp_1. From left to right it holds the delay chain, the clock and data inverters, the fall stack, the rise stack, the r inverter, the output stage with the keeper and the qb inverter, and the qd inverter. The two stacks meet at their output ends in the middle, so fall_n and s leave the block side by side, and CLK and clk_delay_n each reach both stacks from the left.
 
-The PMOS and NMOS stacks of the delay chain share their columns. Their gates are joined by two poly bars, one under the PMOS row and one over the NMOS row. The drains of each inner node are joined by a vertical Metal2 strap, and five Metal1 tracks in the channel carry the connections between the groups. CLK and Q have their pins over NMOS stacks and D over a PMOS stack, so that no pin takes channel tracks. Each pin is at least 0.33 um by 0.33 um.
+Five Metal1 tracks cross the channel. The lowest passes over the write stacks but cannot take their gate contacts. CLK runs on the fourth track, 0.45 um from the tracks on either side against the 0.37 um pitch of the others, because its coupling to D and clk_delay_n had been the largest share of the energy without a write. Vias on diffusion contacts sit 15 nm towards the rail, so that a track with its own vias clears them. The D and CLK pins sit over the PMOS stack of the chain, which has no contacts to clear, and each pin is at least 0.33 um by 0.33 um.
 
-Open points
------------
+Changes tried
+-------------
 
-The cell beats sg13g2_dfrbp_1 in D-Q at tt and ss and is level in energy at data activity 1. On the extracted netlist it loses in clk-Q and in energy at activity 0 at tt. The causes are the wiring of the clock nets and the long r net, and signoff/pending gives the figures.
+The ratios are those of CP3L_X1 over sg13g2_dfrbp_1 on extracted netlists at tt, with an ideal CLK ramp of 96.6 ps and 23.4 fF on Q. Energies are per cycle at the data activity given. The first and the last row come from the bench; the rows between come from a scratch deck with the same drivers, supplies and waveforms as benches/versus_dfrbp.sp but without its D-Q search, which gave the same figures as the bench for the first design to 0.1 ps and 0.01 fJ. That deck is not in the repository, and D-Q was not measured for those rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 26
+
+   * - Design
+     - clk-Q
+     - D-Q
+     - Energy, activity 0
+     - Energy, activity 0.5
+     - Energy, activity 1
+     - Run
+   * - 1. Pulse gates and split paths, output at the right end, r across the cell
+     - 1.352
+     - 0.734
+     - 1.118
+     - 1.024
+     - 0.990
+     - ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_cp3l_x1 --corner tt`` on commit 1547993
+   * - 2. Write stacks of 0.6 um, tracks at 0.37 um pitch
+     - 0.842
+     - not measured
+     - 1.027
+     - not measured
+     - 0.980
+     - scratch deck
+   * - 3. As 2, stacks of 0.5 um and the pins moved right
+     - 0.899
+     - not measured
+     - 1.002
+     - not measured
+     - 0.955
+     - scratch deck
+   * - 4. As 3, CLK on a track 0.45 um from its neighbours (kept)
+     - 0.900
+     - 0.737
+     - 0.957
+     - 0.941
+     - 0.936
+     - ``signoff run signoff/ppl_sg13g2.toml``
+
+On the schematic the first design had a clk-Q of 261 ps rising. Its extracted netlist with every wiring capacitor taken out gave 220 ps and 13 fJ a cycle without a write, against 347 ps and 29 fJ with them, in the scratch deck. The wiring of the clock nets and of r, not the devices, was the loss, and that led to the new floorplan. On schematics with 1 fF added to every net, one write stack in place of the rise pulse gate and rise path cut the rise clk-Q at tt from 323 ps to 182 ps, and the same change on the fall side cut the fall clk-Q from 253 ps to 189 ps. Those runs chose the circuit.
+
+Results
+-------
+
+The ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` gives these ratios on the extracted netlists. Every row is at most 1.
+
+.. list-table:: CP3L_X1 over sg13g2_dfrbp_1
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+   * - D-Q
+     - 0.737
+     - 0.725
+   * - energy, activity 0
+     - 0.957
+     - 0.795
+   * - energy, activity 0.5
+     - 0.941
+     - 0.853
+   * - energy, activity 1
+     - 0.936
+     - 0.872
+   * - clk-Q
+     - 0.900
+     - 0.921
+
+doc/characterisation.rst gives the characterised delays and constraints. The setup is now positive at the fastest slews, 6 ps for a rising D and 66 ps for a falling D at tt, against -201 and -26 ps for the first design, because D enters at the rail end of each stack and through the data inverter on the fall side. The hold is shorter, 524 ps against 799 ps at tt at the worst of the table before.

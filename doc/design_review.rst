@@ -16,12 +16,12 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A slow CLK edge takes about the same 30 to 40 ps off the pulse at every corner, so ff loses the largest share of its window. A CLK limit found at ss fails at ff.
      - serious
      - CLK max_transition is the fixed 0.30 ns limit of the specification. Each write is proven at 1.25 times the limit at every signed-off corner, and the characteriser runs the ff write until ff joins the sign-off.
-     - ``pulse_write_cp3l_x1`` with a CLK slew of 375 ps, as under F8. The characteriser runs the same bench with the ff models on the extracted netlist and stops the build above a q_error of 0.1. ``make characterise`` gave 1.5e-06 VDD. tests/test_characterise.py holds a netlist whose delay stages are single devices, on which the check must fail.
+     - ``pulse_write_cp3l_x1`` with a CLK slew of 375 ps, as under F8. The characteriser runs the same bench with the ff models on the extracted netlist and stops the build above a q_error of 0.1. ``python -m characterise build`` gave 5.2e-07 VDD. tests/test_characterise.py holds the schematic with the fault short_pulse_chain applied, whose delay stages switch through single devices, and the check must fail on it.
    * - F2
      - Without its output keeper a floating Q drifts only millivolts during the logic vectors, so the missing keeper fails no vector.
      - serious
      - A keeper hold bench for each cell pulls 1 uA against Q for 10 ns after each write.
-     - ``keeper_hold_cp3l_x1`` on benches/keeper_hold.sp gives 0.012 VDD at tt and 0.024 VDD at ss on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_cp3l_x1 --corner tt`` and the same at ss. The fault open_keeper gates the keeper with s and r in place of qb, in schematic and layout, and fails the row with 1.34 VDD at ss in ``signoff run signoff/ppl_sg13g2.toml --only faults``.
+     - ``keeper_hold_cp3l_x1`` on benches/keeper_hold.sp gives 0.012 VDD at tt and 0.024 VDD at ss on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_cp3l_x1 --corner tt`` and the same at ss. The figures are the same in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``. The fault open_keeper gates the keeper with r in place of qb, in the column list from which schematic and layout are built, and fails the row with 1.01 VDD at tt and 1.02 VDD at ss in the ``faults`` check of the same run.
    * - F3
      - A trial on the failing side has no Q edge, so stopping on every failed measurement stopped every constraint search. The bisection also could not leave its bracket.
      - moderate
@@ -31,7 +31,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The characterisation was estimated at 27 to 140 min on 2 cores against a 20 min stage.
      - serious
      - Trials are counted per cell and corner against a budget that a test enforces. Each trial is a short transient with one state-setting edge and one measured edge, brackets are 64 ps in six steps, constraint grids start at 2 by 2, the bits of a bank are searched together and each arc group has one deck. The budget is measured on CP3L_X1 and CSP3L_B4_X1 at ss on 2 cores before the table is settled.
-     - The characteriser prints trials and CPU time for each cell and corner and stops past the budget, with tests at and just past it. CP3L_X1 took 226 trials and 239 s of CPU at ss on 2 cores, from ``taskset -c 0,1 python -m characterise build --corners ss --jobs 2``, against a budget of 277. CSP3L_B4_X1 is not built yet, so its measurement is pending with the cell.
+     - The characteriser prints trials and CPU time for each cell and corner and stops past the budget, with tests at and just past it. CP3L_X1 took 262 trials at tt and 270 at ss against a budget of 277, with 364 s and 407 s of CPU, from ``python -m characterise build --jobs 7``. A bracket move takes the place of a bisection step, so no search takes more than the eight trials of the budget table. CSP3L_B4_X1 is not built yet, so its measurement is pending with the cell.
    * - F5
      - A single pulse write row and a single shared fanout row for all cells would stay open until the last cell exists and would block the central cells and the faults.
      - moderate
@@ -52,26 +52,26 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - serious
      - Q max_capacitance is fixed at 0.04 pF for X1 and 0.08 pF for X2, and the benches run at 1.25 times it. The delay chain is sized for the ss write, and the hold of a cycle without a write is reported as the window.
 
-       In CP3L_X1 the chain is odd, a clock inverter and two delay stages. The first stage slows only the rising edge through five stacked 0.15 um PMOS and the second slows only the falling edge through five stacked 0.15 um NMOS. It is sized for the write of 50 fF at ss.
+       In CP3L_X1 the chain is odd, a clock inverter and two delay stages. The first stage slows only the rising edge through five stacked 0.15 um PMOS and the second slows only the falling edge through five stacked 0.15 um NMOS. It was sized for the write of 50 fF at ss by the first circuit, and the write stacks of the present one write faster, so the window now has margin.
      - ``pulse_write_cp3l_x1`` on benches/pulse_write.sp at ss, with a CLK slew of 375 ps and 50 fF.
 
-       On the schematic ``q_error`` is 0.00070 VDD and at most 0.0014 VDD over 30 mismatch samples, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss``.
+       On the schematic ``q_error`` is 0.00024 VDD and at most 0.00050 VDD over 30 mismatch samples, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner ss``.
 
-       On the extracted netlist ``q_error`` is 0.000065 VDD at 50 fF, and the cell still writes 70, 90 and 110 fF with ``q_error`` of 0.0017, 0.010 and 0.033 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f``.
+       On the extracted netlist ``q_error`` is 0.00018 VDD at 50 fF, and the cell still writes 70, 90, 110 and 150 fF with ``q_error`` of 0.0016, 0.0058, 0.013 and 0.039 VDD, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f,150f``.
 
        In ``signoff run signoff/ppl_sg13g2.toml`` the row holds at tt and ss, and the mismatch row holds over 30 samples at tt.
 
-       The fault short_pulse_chain keeps two of the five stacked devices of each delay stage, in schematic and layout, and fails the row with a q_error of 1.0 at tt and ss in ``signoff run signoff/ppl_sg13g2.toml --only faults``.
+       The fault short_pulse_chain ties the node next to the output of each delay stage to its rail, so each stage switches through one device, in the column list from which schematic and layout are built. It fails the row with a q_error of 1.0 at tt in the ``faults`` check of ``signoff run signoff/ppl_sg13g2.toml``, while at ss the slower single devices still write (0.0040 VDD).
    * - F9
      - The CI stage table left out the study, the routed block and the fault builds.
      - moderate
      - The stage table totals 51 min on 2 cores. Fault builds redo layout and extraction only, and the block runs beside the characterisation on the committed Liberty.
-     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout only. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
+     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout and the schematic that the layout generator writes. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
    * - F10
      - The gap between the device rows holds only one Metal1 wire, so P and PN cannot cross the latches of a bank on Metal1.
      - serious
      - P and PN run on two horizontal Metal2 lines, which are obstructions in the LEF.
-     - CP3L_X1 needs Metal2 as well. Vertical Metal2 straps join the PMOS and NMOS drains of its inner nodes, with short horizontal pieces over the device rows, so that the five Metal1 tracks in the channel between the rows can pass under them. Every Metal2 shape is an obstruction in its LEF, and the cell passes the kit's DRC and the abutment, LVS (44 devices), extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``.
+     - CP3L_X1 needs Metal2 as well. Vertical Metal2 straps join the PMOS and NMOS drains of its inner nodes, and horizontal Metal2 over the PMOS row joins the parallel pull-ups of each write stack, so that the five Metal1 tracks in the channel between the rows can pass under them. Every Metal2 shape is an obstruction in its LEF, and the cell passes the kit's DRC and the abutment, LVS (44 devices), extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``.
 
        The P and PN lines of the bank are pending, ``ppl_sg13g2:drc:CSP3L*``, ``ppl_sg13g2:lef:CSP3L*`` and ``ppl_sg13g2:routed``.
    * - F11
@@ -103,17 +103,17 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - Hold judged by a missing Q edge misses a second write inside the window. benches/window_hold.sp at ss showed D falling 250 ps after CLK in a write cycle undoing the write, and D rising 200 ps after CLK in a cycle without a write setting Q, on the schematic and on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --corner ss --samples 0`` with and without ``--schematic``.
      - serious
      - Hold is judged by the value of Q after the window has closed, at the lightest load, in cycles with and without a write, and the Liberty takes the larger.
-     - The characteriser's hold search. The Liberty of CP3L_X1 gives a hold of 705 ps at tt and 1354 ps at ss for a falling D at the fastest slews, from ``python -m characterise build``, and the ``arcs`` check passes its hold at tt and ss.
+     - The characteriser's hold search. The Liberty of CP3L_X1 gives a hold of 524 ps at tt and 989 ps at ss for a rising D at the fastest slews, from ``python -m characterise build``, and the ``arcs`` check passes its hold at tt and ss.
    * - F15
      - P and PN have no wire limit, so a router or a clock buffer can skew the two pulses until a latch cannot write 0 while STA reports nothing.
      - serious
      - A wire load of 0.010 pF on each of P and PN, max_capacitance on both generator pins, min_pulse_width on PN, the shared fanout bench in all four combinations of 0 and 12.5 fF, and no clock tree or resizing on P and PN in the block.
      - The locked row ``shared_fanout_csp3l_pg_x1`` with p_wire and pn_wire. Pending with the cells, ``ppl_sg13g2:spec:shared_fanout_csp3l_pg_x1`` and ``library:check:pulse_wiring``.
    * - F16
-     - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
+     - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 of the first floorplan gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
      - serious
      - Locked rows for D-Q and energy at activity 0, 0.5 and 1, at most 1 against sg13g2_dfrbp_1 at tt and ss, for CP3L_X1 and per bit for CSP3L_B4_X1. The clk-Q row stays the project's own.
-     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. The CP3L_X1 energy rows at activity 0 and 0.5 and the clk-Q row are pending with their figures, and the CSP3L_B4_X1 rows with the cell.
+     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. Every CP3L_X1 row passes at tt and ss, as under F20. The CSP3L_B4_X1 rows are pending with the cell.
    * - F17
      - Energy from ideal CLK and D sources cancels, since a source takes back on one edge the charge that it gave on the other.
      - moderate
@@ -133,7 +133,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The push-out setup point lies far after CLK, so a bracket centred on CLK needs several moves, and uncounted moves would break the characterisation stage.
      - serious
      - The setup bracket starts at 1.1 times the settled clk-Q less the D-Q from the cell's own runs, the hold bracket at the window end less the same D-Q, and moves count toward the budget.
-     - tests/test_characterise.py finds the 10 % point of tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials without a move, and counts the trials of a move. The budget check passes with 225 trials at tt and 226 at ss in ``make characterise``.
+     - tests/test_characterise.py finds the 10 % point of tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials without a move, and counts the trials of a move. The budget check passes with 262 trials at tt and 270 at ss in ``python -m characterise build``.
    * - F19
      - A CSP3L latch is timed against P while its fall path follows PN, so a skew of P and PN moves the real setup and hold past the Liberty's.
      - serious
@@ -143,7 +143,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The locked D-Q and energy rows fail on the extracted CP3L_X1, and no core cell starts until every central row passes.
      - serious
      - CP3L_X1 gets its own floorplan and sizing work against the rows. A row still over 1 after three measured designs stays pending with their figures, and the core list may then start.
-     - Pending, the rows ``versus_dfrbp_cp3l_x1_energy_a0``, ``_energy_a05`` and ``_clkq`` in signoff/pending. The floorplan work has not started.
+     - doc/cp3l_x1.rst lists the designs tried and their ratios. The kept design folds each conditional pulse gate and its split path into one write stack, where the architecture has separate pulse gates, and gives the reason. It passes every row in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``, with ratios at tt and ss of 0.737 and 0.725 for D-Q, 0.957 and 0.795 for energy at activity 0, 0.941 and 0.853 at activity 0.5, 0.936 and 0.872 at activity 1, and 0.900 and 0.921 for clk-Q.
    * - F21
      - Setup is negative, so data arriving after CLK passes STA and is captured by the cell, while a positive-edge model samples the old D.
      - moderate
@@ -153,4 +153,4 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A CLK high width found with settled data is too short for data at the setup limit, which writes later.
      - moderate
      - The CLK high width is searched with D arriving at that table point's setup time.
-     - The characteriser's pulse width search. CP3L_X1 needs 190.8 ps at tt and 313.3 ps at ss, from ``python -m characterise build``, and the ``arcs`` check passes the widths at tt and ss.
+     - The characteriser's pulse width search. CP3L_X1 needs 114.9 ps at tt and 188.2 ps at ss, from ``python -m characterise build``, and the ``arcs`` check passes the widths at tt and ss.
