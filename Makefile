@@ -33,7 +33,6 @@ characterise: $(STAMP)
 
 views:
 	mkdir -p lef lib/tt lib/ss verilog
-	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/lib/tt/*.lib lib/tt/
 	cp build/lib/ss/*.lib lib/ss/

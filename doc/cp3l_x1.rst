@@ -28,7 +28,7 @@ Ports
 Circuit
 -------
 
-The schematic cells/CP3L_X1.spice has 44 devices of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. It is written by ``python -m layout build`` from the column list of layout/cells/cp3l.py, from which the layout is drawn as well. Every device carries the drain and source areas and perimeters of its diffusion as the generator draws it. A region shared by two gates is split evenly between them, as Magic splits it.
+The schematic cells/CP3L_X1.spice has 44 devices of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um. Every device carries the drain and source areas and perimeters of its diffusion as the generator's column list draws it, with a region shared by two gates split evenly between them, as Magic splits it. tests/test_layout.py holds each device of the schematic equal to a device of the columns, with its diffusion, and ``python -m layout build`` writes the columns' own netlist to build/columns for reading beside it. LVS then compares the drawn cell with the schematic.
 
 A clock inverter gives clk_n. Two delay stages follow it. The first slows only the rising edge through five stacked PMOS of 0.15 um and gives clk_delay, and the second slows only the falling edge through five stacked NMOS of 0.15 um and gives clk_delay_n. The window is the time in which CLK and clk_delay_n are both high.
 

@@ -21,7 +21,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - Without its output keeper a floating Q drifts only millivolts during the logic vectors, so the missing keeper fails no vector.
      - serious
      - A keeper hold bench for each cell pulls 1 uA against Q for 10 ns after each write.
-     - ``keeper_hold_cp3l_x1`` on benches/keeper_hold.sp gives 0.012 VDD at tt and 0.024 VDD at ss on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_cp3l_x1 --corner tt`` and the same at ss. The figures are the same in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``. The fault open_keeper gates the keeper with r in place of qb, in the column list from which schematic and layout are built, and fails the row with 1.01 VDD at tt and 1.02 VDD at ss in the ``faults`` check of the same run.
+     - ``keeper_hold_cp3l_x1`` on benches/keeper_hold.sp gives 0.012 VDD at tt and 0.024 VDD at ss on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_cp3l_x1 --corner tt`` and the same at ss. The figures are the same in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``. The fault open_keeper gates the keeper with r in place of qb, in schematic and layout, and fails the row with 1.01 VDD at tt and 1.02 VDD at ss in the ``faults`` check of the same run.
    * - F3
      - A trial on the failing side has no Q edge, so stopping on every failed measurement stopped every constraint search. The bisection also could not leave its bracket.
      - moderate
@@ -61,12 +61,12 @@ This document is the project's review table for ppl_sg13g2. The first table list
 
        In ``signoff run signoff/ppl_sg13g2.toml`` the row holds at tt and ss, and the mismatch row holds over 30 samples at tt.
 
-       The fault short_pulse_chain ties the node next to the output of each delay stage to its rail, so each stage switches through one device, in the column list from which schematic and layout are built. It fails the row with a q_error of 1.0 at tt in the ``faults`` check of ``signoff run signoff/ppl_sg13g2.toml``, while at ss the slower single devices still write (0.0040 VDD).
+       The fault short_pulse_chain ties the node next to the output of each delay stage to its rail, so each stage switches through one device, in schematic and layout. It fails the row with a q_error of 1.0 at tt in the ``faults`` check of ``signoff run signoff/ppl_sg13g2.toml``, while at ss the slower single devices still write (0.0040 VDD).
    * - F9
      - The CI stage table left out the study, the routed block and the fault builds.
      - moderate
      - The stage table totals 51 min on 2 cores. Fault builds redo layout and extraction only, and the block runs beside the characterisation on the committed Liberty.
-     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout and the schematic that the layout generator writes. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
+     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout only. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
    * - F10
      - The gap between the device rows holds only one Metal1 wire, so P and PN cannot cross the latches of a bank on Metal1.
      - serious

@@ -14,7 +14,7 @@ def main():
     parser.add_argument("--out", default="build", type=pathlib.Path)
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     arguments = parser.parse_args()
-    for folder in ("gds", "lef", "cells"):
+    for folder in ("gds", "lef", "columns"):
         (arguments.out / folder).mkdir(parents=True, exist_ok=True)
     macros = []
     for name in arguments.cells:
@@ -23,7 +23,7 @@ def main():
         drawing.component().write_gds(arguments.out / "gds" / f"{name}.gds", with_metadata=False)
         macro = lef.write(drawing, module.PORTS, module.DIRECTIONS, placement.width)
         (arguments.out / "lef" / f"{name}.lef").write_text(lef.library([macro], GENERATOR))
-        (arguments.out / "cells" / f"{name}.spice").write_text(schematic.write(name, placement, module.PORTS, GENERATOR))
+        (arguments.out / "columns" / f"{name}.spice").write_text(schematic.netlist(name, placement, module.PORTS, GENERATOR))
         macros.append(macro)
         print(f"{name}: {placement.width / 1000:.2f} um by {template.HEIGHT / 1000:.2f} um")
     if set(arguments.cells) == set(CELLS):

@@ -11,6 +11,7 @@ from layout.cells import cp3l
 from layout.stack import Column, Gate, Row
 
 ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "CP3L_X1.spice"
 
 
 def build(folder):
@@ -143,9 +144,50 @@ def test_device_rows_keep_the_well_and_implant_rules():
     assert min(widths) >= 150
 
 
-def test_committed_schematic_is_the_built_one(tmp_path):
-    built = build(tmp_path)
-    assert (ROOT / "cells" / "CP3L_X1.spice").read_text() == (built / "cells" / "CP3L_X1.spice").read_text()
+def test_schematic_matches_the_columns_and_their_diffusion():
+    _, placement = cp3l.build()
+    assert schematic.compare(SCHEMATIC.read_text(), placement) == []
+
+
+def schematic_with(old, new):
+    text = SCHEMATIC.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def test_area_just_inside_and_just_past_the_tolerance():
+    _, placement = cp3l.build()
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p"
+    assert schematic.compare(schematic_with(line, line.replace("0.1005p", "0.1005004p")), placement) == []
+    differences = schematic.compare(schematic_with(line, line.replace("0.1005p", "0.1005006p")), placement)
+    assert len(differences) == 1 and differences[0].startswith("XN1: at clk_n")
+
+
+def test_swapped_drain_and_source_still_match():
+    _, placement = cp3l.build()
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
+    swapped = "XN1 VSS CLK clk_n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u"
+    assert schematic.compare(schematic_with(line, swapped), placement) == []
+
+
+def test_missing_extra_and_resized_devices_fail():
+    _, placement = cp3l.build()
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
+    missing = schematic.compare(schematic_with(line + "\n", ""), placement)
+    assert missing == ["the columns have a sg13_lv_nmos with gate CLK, w 150 nm and ends VSS clk_n that the schematic lacks"]
+    extra = schematic.compare(schematic_with(line, line + "\n" + line.replace("XN1", "XN99")), placement)
+    assert extra == ["XN99: the columns have no sg13_lv_nmos with gate CLK, w 150 nm and ends VSS clk_n"]
+    resized = schematic.compare(schematic_with(line, line.replace("w=0.15u", "w=0.3u")), placement)
+    assert len(resized) == 2
+
+
+def test_garbled_or_incomplete_lines_stop():
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
+    for broken, message in ((line.replace(" pd=1.34u", ""), "XN1 has no pd"),
+                            (line.replace("ad=0.1005p", "ad=0.1005"), "ad=0.1005 is not a number"),
+                            (line.replace("XN1 clk_n", "XN1clk_n"), "line 4 is not a device line")):
+        with pytest.raises(schematic.SchematicError, match=message):
+            schematic.read(schematic_with(line, broken))
 
 
 def test_diffusion_of_each_kind_of_gap():
@@ -159,10 +201,8 @@ def test_diffusion_of_each_kind_of_gap():
     assert stack.diffusion(placement, "p", 0, "right") == (100500, 1340)
 
 
-def test_schematic_names_every_terminal_of_a_break():
+def test_columns_name_every_terminal_of_a_break():
     columns = [Column(Gate("a", 300), Gate("a", 150)), Column(Gate("b", 150), Gate("b", 300))]
     rows = {"p": Row("p", ["VDD", ("x", "y"), "VDD"]), "n": Row("n", ["VSS", ("x", "y"), "VSS"])}
-    text = schematic.write("T", stack.place(columns, rows, keep=set()), ("x", "y", "VDD", "VSS"), "a test")
-    devices = [line.split()[:5] for line in text.splitlines() if line.startswith("X")]
-    assert devices == [["XP0", "VDD", "a", "x", "VDD"], ["XP1", "y", "b", "VDD", "VDD"],
-                       ["XN0", "VSS", "a", "x", "VSS"], ["XN1", "y", "b", "VSS", "VSS"]]
+    found = [(model[-4:], gate, [net for net, _, _ in ends]) for model, gate, _, ends in schematic.devices(stack.place(columns, rows, keep=set()))]
+    assert found == [("pmos", "a", ["VDD", "x"]), ("pmos", "b", ["y", "VDD"]), ("nmos", "a", ["VSS", "x"]), ("nmos", "b", ["y", "VSS"])]

@@ -27,14 +27,14 @@ On a fresh machine, three commands build and check the library.
 
 `make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
 
-After a change to a cell's column list, its routing or its characterisation, `make views` copies the rebuilt schematics, LEF, Liberty and Verilog files from build/ into cells/, lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
+After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| cells/ | schematics, one SPICE subcircuit per cell, written by the layout generator from the same column list as the layout |
-| layout/ | layout generator, `python -m layout build` writes build/gds, build/lef and build/cells |
+| cells/ | schematics, one SPICE subcircuit per cell, with the diffusion areas and perimeters of the generator's columns |
+| layout/ | layout generator, `python -m layout build` writes build/gds, build/lef and the columns' own netlists to build/columns |
 | characterise/ | characteriser, `python -m characterise build` writes build/lib and build/verilog |
 | benches/ | SPICE benches named by the sign-off configuration |
 | lef/, lib/, verilog/ | committed views; lef/ppl_sg13g2.lef holds every cell for the flow, lib/CORNER holds one Liberty file per corner |
