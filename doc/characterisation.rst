@@ -165,7 +165,7 @@ Results
      - 187 pW
      - 1052 pW
 
-The setup is positive because D sits at the rail end of each write stack, and the fall stack takes D through the data inverter. The hold of CP3L_X1 is long because its window is long. A change of D must wait until clk_delay_n has closed both stacks, 0.73 ns after CLK at tt and 1.31 ns at ss with the slowest clock.
+The setup is positive at the fastest slews, because the 10 % push-out of clk-Q is reached by data that arrives before CLK. The fall stack takes D through the data inverter, one stage later than the rise stack, and its setup is the longer. The hold of CP3L_X1 is long because its window is long. A change of D must wait until clk_delay_n has closed both stacks, 0.73 ns after CLK at tt and 1.31 ns at ss with the slowest clock.
 
 Checks of the method
 --------------------

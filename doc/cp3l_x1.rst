@@ -32,7 +32,7 @@ The schematic cells/CP3L_X1.spice has 44 devices of ``sg13_lv_nmos`` and ``sg13_
 
 A clock inverter gives clk_n. Two delay stages follow it. The first slows only the rising edge through five stacked PMOS of 0.15 um and gives clk_delay, and the second slows only the falling edge through five stacked NMOS of 0.15 um and gives clk_delay_n. The window is the time in which CLK and clk_delay_n are both high.
 
-Each side of the output has one write stack of four NMOS of 0.5 um in series, with CLK next to the output node, then clk_delay_n, the condition on Q and the data at the rail. Four PMOS of 0.15 um in parallel pull the node back high, so the node never floats.
+Each side of the output has one write stack of four NMOS of 0.5 um in series, with CLK next to the output node. The fall stack continues with clk_delay_n, qd and data_n, and the rise stack with D, clk_delay_n and qb, an order that keeps the rise stack's wiring short. Four PMOS of 0.15 um in parallel pull each node back high, so the node never floats.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ Each side of the output has one write stack of four NMOS of 0.5 um in series, wi
      - qb is high (Q is 0) and D is high
      - the 1.12 um output PMOS
 
-So the stack that could change Q conducts only in a cycle where D differs from Q, and nothing but the clock and the chain switches in a cycle without a write. Once Q has switched, qd or qb leaves its stack and the write ends. The fall side ends on qd, two inverters after Q, and the rise side on qb, one inverter after Q. data_n comes from a data inverter of 0.3 um and 0.15 um.
+So the stack that could change Q conducts only in a cycle where D differs from Q, and nothing but the clock and the chain switches in a cycle without a write. Once Q has switched, qd or qb turns its stack off and the write ends. The fall side ends on qd, two inverters after Q, and the rise side on qb, one inverter after Q. data_n comes from a data inverter of 0.3 um and 0.15 um.
 
 The keeper is an inverter from qb back to Q whose pull-up is in series with a PMOS gated by r and whose pull-down is in series with an NMOS gated by s, so it never fights the output device that is writing.
 
@@ -56,7 +56,7 @@ This is where the cell differs from the published circuit, which has separate co
 Window and write
 ----------------
 
-The window must cover the write of the bench load at ss. The chain is the one sized for the earlier circuit, and the stacks write faster, so the window now has margin. The extracted cell writes 150 fF at ss with a CLK slew of 375 ps (``q_error`` 0.039 VDD), from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f,150f``. The schematic of an earlier sizing with stacks of 0.8 um wrote 130 fF and failed at 150 fF in the same run with ``--schematic``. On that schematic, taking the rise side's condition from a fourth inverter after qd in place of qb left Q 0.14 VDD from its rail at 150 fF, against 0.98 VDD with qb, and both wrote 130 fF. qb was kept for its two devices fewer. While the window is open the latch is transparent, so the hold time of a cycle without a write is the window itself.
+The window must cover the write of the bench load at ss. The chain is the one sized for the earlier circuit, and the stacks write faster, so the window now has margin. The extracted cell writes 150 fF at ss with a CLK slew of 375 ps (``q_error`` 0.039 VDD), from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner ss --samples 0 --at cload=50f,70f,90f,110f,150f``. The schematic of an earlier sizing with stacks of 0.8 um wrote 130 fF and failed at 150 fF, in the same command with ``--schematic`` at 50 to 150 fF. On that schematic, taking the rise side's condition from a fourth inverter after qd in place of qb left Q 0.14 VDD from its rail at 150 fF, against 0.98 VDD with qb, and both wrote 130 fF. qb was kept for its two devices fewer. While the window is open the latch is transparent, so the hold time of a cycle without a write is the window itself.
 
 Layout
 ------
@@ -139,4 +139,4 @@ The ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` gives these ratios
      - 0.900
      - 0.921
 
-doc/characterisation.rst gives the characterised delays and constraints. The setup is now positive at the fastest slews, 6 ps for a rising D and 66 ps for a falling D at tt, against -201 and -26 ps for the first design, because D enters at the rail end of each stack and through the data inverter on the fall side. The hold is shorter, 524 ps against 799 ps at tt at the worst of the table before.
+doc/characterisation.rst gives the characterised delays and constraints. The setup is now positive at the fastest slews, 6 ps for a rising D and 66 ps for a falling D at tt, against -201 and -26 ps for the first design, and the fall side, which takes D through the data inverter, has the longer setup. The worst hold of the table is shorter, 604 ps at tt against 799 ps for the first design, and 1091 ps at ss against 1469 ps.
