@@ -61,11 +61,8 @@ def _side_space(width):
 
 
 def _pitch(row, gap, left, right, internal):
-    """Centre distance needed between two columns by one row."""
+    """Centre distance needed between two columns by one row without a break there."""
     entry = row.gaps[gap]
-    if isinstance(entry, tuple):
-        return (HALF_GATE + _side_space(left.width) + rules.CONT + rules.CONT_ACTIVE_ENCLOSURE + rules.ACT_SPACE
-                + rules.CONT_ACTIVE_ENCLOSURE + rules.CONT + _side_space(right.width) + HALF_GATE)
     if entry in internal:
         if left.width != right.width:
             raise ValueError(f"series node {entry} joins gates of {left.width} and {right.width} nm")
@@ -99,14 +96,15 @@ def place(columns, rows, keep):
     x = template.ACTIVE_MARGIN + max(_end_space(placement.gate(kind, 0)) for kind in rows)
     placement.x.append(x)
     for gap in range(1, len(columns)):
-        x += max(_pitch(row, gap, placement.gate(kind, gap - 1), placement.gate(kind, gap), internal) for kind, row in rows.items())
-        # contacts at a break line up in both rows, so the widest spacing on each side sets the pitch
         breaks = [kind for kind, row in rows.items() if isinstance(row.gaps[gap], tuple)]
+        pitches = [_pitch(row, gap, placement.gate(kind, gap - 1), placement.gate(kind, gap), internal)
+                   for kind, row in rows.items() if kind not in breaks]
+        # contacts at a break line up in both rows, so the widest spacing on each side sets the pitch
         if breaks:
             left = max(_side_space(placement.gate(kind, gap - 1).width) for kind in breaks)
             right = max(_side_space(placement.gate(kind, gap).width) for kind in breaks)
-            x = max(x, placement.x[-1] + HALF_GATE + left + 2 * (rules.CONT + rules.CONT_ACTIVE_ENCLOSURE) + rules.ACT_SPACE
-                    + right + HALF_GATE)
+            pitches.append(HALF_GATE + left + 2 * (rules.CONT + rules.CONT_ACTIVE_ENCLOSURE) + rules.ACT_SPACE + right + HALF_GATE)
+        x += max(pitches)
         placement.x.append(x)
     right = x + max(_end_space(placement.gate(kind, len(columns) - 1)) for kind in rows) + template.ACTIVE_MARGIN
     placement.width = -(-right // template.SITE) * template.SITE

@@ -206,3 +206,15 @@ def test_columns_name_every_terminal_of_a_break():
     rows = {"p": Row("p", ["VDD", ("x", "y"), "VDD"]), "n": Row("n", ["VSS", ("x", "y"), "VSS"])}
     found = [(model[-4:], gate, [net for net, _, _ in ends]) for model, gate, _, ends in schematic.devices(stack.place(columns, rows, keep=set()))]
     assert found == [("pmos", "a", ["VDD", "x"]), ("pmos", "b", ["y", "VDD"]), ("nmos", "a", ["VSS", "x"]), ("nmos", "b", ["y", "VSS"])]
+
+
+def test_break_between_rows_of_unequal_widths_keeps_the_activ_space():
+    # the narrower device sits on a different side in each row, so each row alone would ask for less
+    columns = [Column(Gate("a", 300), Gate("a", 150)), Column(Gate("b", 150), Gate("b", 300))]
+    rows = {"p": Row("p", ["VDD", ("x", "y"), "VDD"]), "n": Row("n", ["VSS", ("x", "y"), "VSS"])}
+    placement = stack.place(columns, rows, keep=set())
+    drawing = wire.Drawing("T")
+    stack.draw(drawing, placement)
+    activ = wire.region(drawing.boxes["Activ"])
+    assert activ.space_check(rules.ACT_SPACE).is_empty()
+    assert not activ.space_check(rules.ACT_SPACE + 5).is_empty()
