@@ -28,7 +28,7 @@ $(STAMP): requirements.txt
 
 # liberty at tt and ss and the verilog models, from the netlists that the sign-off extracts
 characterise: $(STAMP)
-	signoff extract signoff/ppl_sg13g2.toml CP3L_X1
+	signoff extract signoff/ppl_sg13g2.toml CP3L_X1 CSP3L_X1 CSP3L_PG_X1 CSP3L_B4_X1
 	$(VENV)/bin/python -m characterise build
 
 views:

@@ -2,9 +2,9 @@ import argparse
 import pathlib
 
 from . import lef, schematic, template
-from .cells import cp3l
+from .cells import cp3l, csp3l, csp3l_b4, csp3l_pg
 
-CELLS = {"CP3L_X1": cp3l}
+CELLS = {"CP3L_X1": cp3l, "CSP3L_B4_X1": csp3l_b4, "CSP3L_PG_X1": csp3l_pg, "CSP3L_X1": csp3l}
 GENERATOR = "python -m layout build"
 
 
@@ -23,7 +23,9 @@ def main():
         drawing.component().write_gds(arguments.out / "gds" / f"{name}.gds", with_metadata=False)
         macro = lef.write(drawing, module.PORTS, module.DIRECTIONS, placement.width)
         (arguments.out / "lef" / f"{name}.lef").write_text(lef.library([macro], GENERATOR))
-        (arguments.out / "columns" / f"{name}.spice").write_text(schematic.netlist(name, placement, module.PORTS, GENERATOR))
+        # a bank is drawn from whole cells and has no column list of its own
+        if hasattr(placement, "columns"):
+            (arguments.out / "columns" / f"{name}.spice").write_text(schematic.netlist(name, placement, module.PORTS, GENERATOR))
         macros.append(macro)
         print(f"{name}: {placement.width / 1000:.2f} um by {template.HEIGHT / 1000:.2f} um")
     if set(arguments.cells) == set(CELLS):

@@ -28,6 +28,7 @@ VIA1 = 190                 # V1.a
 VIA1_M1_ENDCAP = 50        # V1.c1
 VIA1_M1_ENCLOSURE = 10     # V1.c
 M2_WIDTH = 200             # M2.a
+M2_SPACE = 210             # M2.b
 VIA1_M2_ENDCAP = 50        # M2.c1
 VIA1_M2_ENCLOSURE = 5      # M2.c
 

@@ -8,6 +8,8 @@ import pytest
 
 from layout import lef, rules, schematic, stack, template, wire
 from layout.cells import cp3l
+from layout.cells import csp3l
+from layout.cells import csp3l_pg
 from layout.stack import Column, Gate, Row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,13 +46,14 @@ def region(boxes):
 
 def test_build_is_deterministic(tmp_path):
     first, second = build(tmp_path / "a"), build(tmp_path / "b")
-    for path in ("gds/CP3L_X1.gds", "lef/CP3L_X1.lef", "lef/ppl_sg13g2.lef"):
+    names = ("CP3L_X1", "CSP3L_X1", "CSP3L_PG_X1", "CSP3L_B4_X1")
+    for path in (*[f"gds/{name}.gds" for name in names], *[f"lef/{name}.lef" for name in names], "lef/ppl_sg13g2.lef"):
         assert (first / path).read_bytes() == (second / path).read_bytes(), path
 
 
 def test_committed_lef_is_the_built_one(tmp_path):
     built = build(tmp_path)
-    for name in ("CP3L_X1.lef", "ppl_sg13g2.lef"):
+    for name in ("CP3L_X1.lef", "CSP3L_X1.lef", "CSP3L_PG_X1.lef", "CSP3L_B4_X1.lef", "ppl_sg13g2.lef"):
         assert (ROOT / "lef" / name).read_text() == (built / "lef" / name).read_text(), name
 
 
@@ -144,9 +147,10 @@ def test_device_rows_keep_the_well_and_implant_rules():
     assert min(widths) >= 150
 
 
-def test_schematic_matches_the_columns_and_their_diffusion():
-    _, placement = cp3l.build()
-    assert schematic.compare(SCHEMATIC.read_text(), placement) == []
+@pytest.mark.parametrize("name, module", [("CP3L_X1", cp3l), ("CSP3L_PG_X1", csp3l_pg), ("CSP3L_X1", csp3l)])
+def test_schematic_matches_the_columns_and_their_diffusion(name, module):
+    _, placement = module.build(name)
+    assert schematic.compare((ROOT / "cells" / f"{name}.spice").read_text(), placement) == []
 
 
 def schematic_with(old, new):
@@ -218,3 +222,97 @@ def test_break_between_rows_of_unequal_widths_keeps_the_activ_space():
     activ = wire.region(drawing.boxes["Activ"])
     assert activ.space_check(rules.ACT_SPACE).is_empty()
     assert not activ.space_check(rules.ACT_SPACE + 5).is_empty()
+
+
+def test_bank_lines_reach_the_generator_taps():
+    drawing, placement = csp3l_pg.build()
+    taps = csp3l_pg.taps(placement)
+    lines = {"PN": (105, 305), "P": (3465, 3665)}
+    half = rules.M2_WIDTH // 2
+
+    def crowded(extra=()):
+        """M2.b errors of the cell's metal2 with the lines, vias and stubs that a bank adds over it."""
+        copy = wire.Drawing(drawing.name)
+        copy.boxes["Metal2"] = list(drawing.boxes["Metal2"])
+        for net, (x, y) in taps.items():
+            bottom, top = lines[net]
+            copy.box("Metal2", 105, bottom, placement.width - 105, top, net)
+            wire.via1(copy, x, y, net)
+            wire.path(copy, "Metal2", net, [(x, y), (x, (bottom + top) // 2)])
+        for box in extra:
+            copy.box("Metal2", *box, "other")
+        return wire.region(copy.boxes["Metal2"]).space_check(rules.M2_SPACE)
+
+    def off_metal1(net, x, y):
+        """The part of the via's metal1 landing, as wire.via1 draws it, that the net's own metal1 leaves uncovered."""
+        across, along = rules.VIA1 // 2 + rules.VIA1_M1_ENCLOSURE, rules.VIA1 // 2 + rules.VIA1_M1_ENDCAP
+        landing = region([(x - across, y - along, x + across, y + along)])
+        return landing - region(box for box, other in drawing.boxes["Metal1"] if other == net)
+
+    for layer in ("Metal2", "Via1"):
+        for (x0, y0, x1, y1), net in drawing.boxes[layer]:
+            assert net in ("P", "PN") or (y0 >= 515 and y1 <= 3255), (layer, net, y0, y1)
+    assert crowded().is_empty()
+
+    # a shape of another net at M2.b beside a stub passes and one 5 nm closer fails, on both sides
+    for net, y0 in (("PN", 600), ("P", 2900)):
+        x = taps[net][0]
+        for side in (-1, 1):
+            edge = x + side * (half + rules.M2_SPACE)
+            assert crowded([(edge, y0, edge + side * 200, y0 + 200)]).is_empty(), (net, side)
+            assert not crowded([(edge - side * 5, y0, edge + side * 195, y0 + 200)]).is_empty(), (net, side)
+
+    for net, (x, y) in taps.items():
+        assert off_metal1(net, x, y).is_empty(), net
+    # the P pin ends 20 nm above the landing
+    x, y = taps["P"]
+    assert off_metal1("P", x, y + 20).is_empty()
+    assert not off_metal1("P", x, y + 25).is_empty()
+    assert not off_metal1("PN", x, y).is_empty()
+
+
+def test_latch_taps_keep_the_bank_stubs_clear():
+    from layout.cells.csp3l_b4 import LINES
+
+    drawing, placement = csp3l.build()
+    taps = csp3l.taps(placement)
+    half = rules.M2_WIDTH // 2
+
+    def crowding(net, point, extra=()):
+        """Other nets' metal2 closer than M2.b to the net's own once the bank's via, stub and line are on it."""
+        x, y = point
+        bottom, top = LINES[net]
+        bank = wire.Drawing("BANK")
+        wire.via1(bank, x, y, net)
+        far = bottom if y < bottom else top
+        bank.box("Metal2", x - half, min(y, far), x + half, max(y, far), net)
+        bank.box("Metal2", rules.M2_SPACE // 2, bottom, placement.width - rules.M2_SPACE // 2, top, net)
+        ours = wire.region(bank.boxes["Metal2"] + [box for box in drawing.boxes["Metal2"] if box[1] == net])
+        others = wire.region([box for box in drawing.boxes["Metal2"] if box[1] != net] + [(box, "other") for box in extra])
+        return ours.separation_check(others, rules.M2_SPACE).count() + (ours & others).count()
+
+    def uncovered(net, x, y):
+        """The via's metal1 landing, as wire.via1 draws it, less the net's own metal1."""
+        across, along = rules.VIA1 // 2 + rules.VIA1_M1_ENCLOSURE, rules.VIA1 // 2 + rules.VIA1_M1_ENDCAP
+        landing = region([(x - across, y - along, x + across, y + along)])
+        return landing - region(box for box, other in drawing.boxes["Metal1"] if other == net)
+
+    for net, (x, y) in taps.items():
+        assert crowding(net, (x, y)) == 0, net
+        assert uncovered(net, x, y).is_empty(), net
+    assert not uncovered("PN", *taps["P"]).is_empty()
+
+    # a neighbour at M2.b from the stub passes and one 5 nm closer fails, on both sides
+    x, y = taps["P"]
+    for side in (-1, 1):
+        edge = x + side * (half + rules.M2_SPACE)
+        assert crowding("P", (x, y), [(edge, 3000, edge + side * 200, 3200)]) == 0
+        assert crowding("P", (x, y), [(edge - side * 5, 3000, edge + side * 195, 3200)]) > 0
+    x, y = taps["PN"]
+    edge = x + half + rules.M2_SPACE
+    assert crowding("PN", (x, y), [(edge, 600, edge + 200, 800)]) == 0
+    assert crowding("PN", (x, y), [(edge - 5, 600, edge + 195, 800)]) > 0
+
+    # the PN pin ends 20 nm below the landing
+    assert uncovered("PN", x, y - 20).is_empty()
+    assert not uncovered("PN", x, y - 25).is_empty()
