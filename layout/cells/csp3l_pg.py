@@ -10,6 +10,12 @@ T0, T1, T2, T3 = 1065, 1435, 1805, 2265
 PIN = 330
 NAND_PMOS = 250
 NAND_NMOS = 500
+# devices in series in each delay stage; three write 150 fF at ss with a 375 ps CLK slew
+STAGE = 3
+# column indices after the chain: clock inverter, first nand column, P inverter
+CLOCK = STAGE + 1
+NAND = STAGE + 2
+INVERTER = STAGE + 6
 
 # drain vias sit this low on a pmos contact and this high on an nmos contact, so that their
 # metal2 keeps clear of the P and PN lines that a bank runs over the rails
@@ -22,7 +28,7 @@ def columns():
     return [
         # delay chain
         Column(g("clk_n", 150), g("clk_n", 150)),
-        *[Column(g("clk_n", 150), g("clk_delay", 150)) for _ in range(4)],
+        *[Column(g("clk_n", 150), g("clk_delay", 150)) for _ in range(STAGE - 1)],
         Column(g("clk_delay", 150), g("clk_delay", 150)),
         # clock inverter
         Column(g("CLK", 150), g("CLK", 150)),
@@ -37,18 +43,18 @@ def columns():
 
 
 def rows():
-    p = ["clk_delay", "rise_stack1", "rise_stack2", "rise_stack3", "rise_stack4", "VDD", ("clk_delay_n", "clk_n"), "VDD",
-         "PN", "VDD", "PN", "VDD", "P"]
-    n = ["clk_delay", "VSS", "fall_stack4", "fall_stack3", "fall_stack2", "fall_stack1", ("clk_delay_n", "clk_n"), "VSS",
-         "pulse_1", "PN", "pulse_1", "VSS", "P"]
+    rise = [f"rise_stack{index}" for index in range(1, STAGE)]
+    fall = [f"fall_stack{index}" for index in range(STAGE - 1, 0, -1)]
+    p = ["clk_delay", *rise, "VDD", ("clk_delay_n", "clk_n"), "VDD", "PN", "VDD", "PN", "VDD", "P"]
+    n = ["clk_delay", "VSS", *fall, ("clk_delay_n", "clk_n"), "VSS", "pulse_1", "PN", "pulse_1", "VSS", "P"]
     return {"p": Row("p", p), "n": Row("n", n)}
 
 
 def _pins(placement):
     """The P and PN pin boxes beside the inverter, clear of the P drain strap and of each other."""
     x = placement.x
-    strap = placement.contact("p", 12)[0]
-    pn = (x[11] - 5 - PIN, 1185, x[11] - 5, 1185 + PIN)
+    strap = placement.contact("p", INVERTER + 1)[0]
+    pn = (x[INVERTER] - 5 - PIN, 1185, x[INVERTER] - 5, 1185 + PIN)
     p = (strap + rules.M1_WIDTH // 2 - PIN, 1785, strap + rules.M1_WIDTH // 2, 1785 + PIN)
     return {"P": p, "PN": pn}
 
@@ -100,22 +106,22 @@ def route(drawing, placement):
     # full columns and the chain's gate bars
     stack.join_columns(drawing, placement)
     bottom, top = 2780, 2910
-    drawing.box("GatPoly", x[0] - half, bottom, x[4] + half, top, "clk_n")
-    for index in range(1, 5):
+    drawing.box("GatPoly", x[0] - half, bottom, x[STAGE - 1] + half, top, "clk_n")
+    for index in range(1, STAGE):
         drawing.box("GatPoly", x[index] - half, bottom, x[index] + half, placement.channel("p", index)[0], "clk_n")
     bottom, top = 870, 1000
-    drawing.box("GatPoly", x[1] - half, bottom, x[5] + half, top, "clk_delay")
-    for index in range(1, 5):
+    drawing.box("GatPoly", x[1] - half, bottom, x[STAGE] + half, top, "clk_delay")
+    for index in range(1, STAGE):
         drawing.box("GatPoly", x[index] - half, placement.channel("n", index)[1], x[index] + half, top, "clk_delay")
 
     # clk_delay: the chain's first stage out at the cell edge, back to the second stage
     top, bottom = at("p", 0), at("n", 0)
     metal1("clk_delay", [bottom, top])
-    gate(5, T1)
-    wire.track(drawing, "clk_delay", T1, top[0], x[5])
+    gate(STAGE, T1)
+    wire.track(drawing, "clk_delay", T1, top[0], x[STAGE])
 
     # clk_n
-    top, bottom = at("p", 6, "right"), at("n", 6, "right")
+    top, bottom = at("p", CLOCK, "right"), at("n", CLOCK, "right")
     drop("clk_n", top, T0)
     metal1("clk_n", [bottom, (bottom[0], T0)])
     gate(0, T0, 110)
@@ -123,37 +129,37 @@ def route(drawing, placement):
 
     # clk_delay_n to both outer nand columns, its nmos drain over the clk_n track. The far contact
     # sits 75 nm left of its column, so that its pad keeps Gat.b to the PN pad on the inverter below.
-    top, bottom = via("clk_delay_n", at("p", 6, "left")), via("clk_delay_n", at("n", 6, "left"))
+    top, bottom = via("clk_delay_n", at("p", CLOCK, "left")), via("clk_delay_n", at("n", CLOCK, "left"))
     wire.path(drawing, "Metal2", "clk_delay_n", [bottom, top])
     wire.via1(drawing, top[0], T2, "clk_delay_n", vertical_m1=False)
-    gate(7, T2)
-    gate(10, T2, -75)
-    wire.track(drawing, "clk_delay_n", T2, top[0], x[10] - 75)
+    gate(NAND, T2)
+    gate(NAND + 3, T2, -75)
+    wire.track(drawing, "clk_delay_n", T2, top[0], x[NAND + 3] - 75)
 
     # CLK to the clock inverter and the inner nand columns, pin over the gap between them
-    gate(6, T3)
-    gate(8, T3)
-    gate(9, T3)
-    wire.track(drawing, "CLK", T3, x[6], x[9])
-    middle = at("p", 7)[0]
+    gate(CLOCK, T3)
+    gate(NAND + 1, T3)
+    gate(NAND + 2, T3)
+    wire.track(drawing, "CLK", T3, x[CLOCK], x[NAND + 2])
+    middle = at("p", NAND)[0]
     pin("CLK", (middle - PIN // 2, T3 - rules.M1_WIDTH // 2, middle + PIN // 2, T3 - rules.M1_WIDTH // 2 + PIN))
 
     # pulse_1 between the nand's two halves
-    first, second = at("n", 8), at("n", 10)
+    first, second = at("n", NAND + 1), at("n", NAND + 3)
     metal1("pulse_1", [first, (first[0], T0), (second[0], T0), second])
 
     # PN: both pmos drains and the nmos drain through metal2 to a track, on to the inverter
-    for kind, gap in (("p", 8), ("n", 9), ("p", 10)):
+    for kind, gap in (("p", NAND + 1), ("n", NAND + 2), ("p", NAND + 3)):
         drop("PN", at(kind, gap), T1)
     # the inverter's contact sits 135 nm left of its column to keep M1.b to the P strap at the edge
     offset = -135
-    gate(11, T1, offset)
-    wire.track(drawing, "PN", T1, at("p", 8)[0], x[11] + offset)
+    gate(INVERTER, T1, offset)
+    wire.track(drawing, "PN", T1, at("p", NAND + 1)[0], x[INVERTER] + offset)
     pins = _pins(placement)
     pin("PN", pins["PN"])
 
     # P at the cell edge
-    metal1("P", [at("n", 12), at("p", 12)])
+    metal1("P", [at("n", INVERTER + 1), at("p", INVERTER + 1)])
     pin("P", pins["P"])
 
 
