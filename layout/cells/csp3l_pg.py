@@ -10,8 +10,8 @@ T0, T1, T2, T3 = 1065, 1435, 1805, 2265
 PIN = 330
 NAND_PMOS = 250
 NAND_NMOS = 500
-# devices in series in each delay stage; three write 150 fF at ss with a 375 ps CLK slew
-STAGE = 3
+# devices in series in each delay stage
+STAGE = 4
 # column indices after the chain: clock inverter, first nand column, P inverter
 CLOCK = STAGE + 1
 NAND = STAGE + 2
