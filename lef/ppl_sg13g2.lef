@@ -151,7 +151,7 @@ MACRO CSP3L_B4_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN CSP3L_B4_X1 0 0 ;
-  SIZE 47.52 BY 3.78 ;
+  SIZE 47.04 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q[0]
@@ -190,13 +190,13 @@ MACRO CSP3L_B4_X1
     ANTENNADIFFAREA 0.6534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 35.895 0.495 36.225 0.825 ;
-        RECT 35.98 0.825 36.14 1.38 ;
-        RECT 35.345 1.355 35.635 1.38 ;
-        RECT 35.345 1.38 35.635 1.565 ;
-        RECT 35.635 1.38 36.85 1.54 ;
-        RECT 35.33 2.965 35.65 3.255 ;
-        RECT 35.41 3.255 35.57 3.26 ;
+        RECT 35.415 0.495 35.745 0.825 ;
+        RECT 35.5 0.825 35.66 1.38 ;
+        RECT 34.865 1.355 35.155 1.38 ;
+        RECT 34.865 1.38 35.155 1.565 ;
+        RECT 35.155 1.38 36.37 1.54 ;
+        RECT 34.85 2.965 35.17 3.255 ;
+        RECT 34.93 3.255 35.09 3.26 ;
     END
   END Q[2]
   PIN Q[3]
@@ -205,23 +205,23 @@ MACRO CSP3L_B4_X1
     ANTENNADIFFAREA 0.6534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 45.975 0.495 46.305 0.825 ;
-        RECT 46.06 0.825 46.22 1.38 ;
-        RECT 45.425 1.355 45.715 1.38 ;
-        RECT 45.425 1.38 45.715 1.565 ;
-        RECT 45.715 1.38 46.93 1.54 ;
-        RECT 45.41 2.965 45.73 3.255 ;
-        RECT 45.49 3.255 45.65 3.26 ;
+        RECT 45.495 0.495 45.825 0.825 ;
+        RECT 45.58 0.825 45.74 1.38 ;
+        RECT 44.945 1.355 45.235 1.38 ;
+        RECT 44.945 1.38 45.235 1.565 ;
+        RECT 45.235 1.38 46.45 1.54 ;
+        RECT 44.93 2.965 45.25 3.255 ;
+        RECT 45.01 3.255 45.17 3.26 ;
     END
   END Q[3]
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2340 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 23.425 2.185 25.395 2.345 ;
+        RECT 23.425 2.185 25.245 2.345 ;
         RECT 23.675 2.345 24.005 2.515 ;
     END
   END CLK
@@ -256,9 +256,9 @@ MACRO CSP3L_B4_X1
       ANTENNAGATEAREA 0.2080 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 33.765 0.495 34.095 0.825 ;
-        RECT 33.85 0.825 34.01 1.17 ;
-        RECT 32.935 1.01 33.85 1.17 ;
+        RECT 33.285 0.495 33.615 0.825 ;
+        RECT 33.37 0.825 33.53 1.17 ;
+        RECT 32.455 1.01 33.37 1.17 ;
     END
   END D[2]
   PIN D[3]
@@ -268,9 +268,9 @@ MACRO CSP3L_B4_X1
       ANTENNAGATEAREA 0.2080 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 43.845 0.495 44.175 0.825 ;
-        RECT 43.93 0.825 44.09 1.17 ;
-        RECT 43.015 1.01 43.93 1.17 ;
+        RECT 43.365 0.495 43.695 0.825 ;
+        RECT 43.45 0.825 43.61 1.17 ;
+        RECT 42.535 1.01 43.45 1.17 ;
     END
   END D[3]
   PIN VDD
@@ -291,19 +291,19 @@ MACRO CSP3L_B4_X1
         RECT 19.24 3 19.4 3.56 ;
         RECT 22.11 3 22.27 3.56 ;
         RECT 23.76 3 23.92 3.56 ;
-        RECT 24.9 3 25.06 3.56 ;
-        RECT 26.04 3 26.2 3.56 ;
-        RECT 28.12 3 28.28 3.56 ;
-        RECT 30.79 3 30.95 3.56 ;
-        RECT 33.34 3 33.5 3.56 ;
-        RECT 34.63 3 34.79 3.56 ;
-        RECT 36.52 3 36.68 3.56 ;
-        RECT 38.2 3 38.36 3.56 ;
-        RECT 40.87 3 41.03 3.56 ;
-        RECT 43.42 3 43.58 3.56 ;
-        RECT 44.71 3 44.87 3.56 ;
-        RECT 46.6 3 46.76 3.56 ;
-        RECT 0 3.56 47.52 4 ;
+        RECT 24.78 3 24.94 3.56 ;
+        RECT 25.8 3 25.96 3.56 ;
+        RECT 27.64 3 27.8 3.56 ;
+        RECT 30.31 3 30.47 3.56 ;
+        RECT 32.86 3 33.02 3.56 ;
+        RECT 34.15 3 34.31 3.56 ;
+        RECT 36.04 3 36.2 3.56 ;
+        RECT 37.72 3 37.88 3.56 ;
+        RECT 40.39 3 40.55 3.56 ;
+        RECT 42.94 3 43.1 3.56 ;
+        RECT 44.23 3 44.39 3.56 ;
+        RECT 46.12 3 46.28 3.56 ;
+        RECT 0 3.56 47.04 4 ;
     END
   END VDD
   PIN VSS
@@ -312,7 +312,7 @@ MACRO CSP3L_B4_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 47.52 0.22 ;
+        RECT 0 -0.22 47.04 0.22 ;
         RECT 0.76 0.22 0.92 0.78 ;
         RECT 2.86 0.22 3.02 0.78 ;
         RECT 4.96 0.22 5.12 0.78 ;
@@ -327,27 +327,27 @@ MACRO CSP3L_B4_X1
         RECT 19.225 0.22 19.385 0.78 ;
         RECT 20.92 0.22 21.08 0.78 ;
         RECT 23.76 0.22 23.92 0.78 ;
-        RECT 26.025 0.22 26.185 0.78 ;
-        RECT 28.12 0.22 28.28 0.78 ;
-        RECT 30.22 0.22 30.38 0.78 ;
-        RECT 32.32 0.22 32.48 0.78 ;
-        RECT 33.34 0.22 33.5 0.78 ;
-        RECT 34.87 0.22 35.03 0.78 ;
-        RECT 36.505 0.22 36.665 0.78 ;
-        RECT 38.2 0.22 38.36 0.78 ;
-        RECT 40.3 0.22 40.46 0.78 ;
-        RECT 42.4 0.22 42.56 0.78 ;
-        RECT 43.42 0.22 43.58 0.78 ;
-        RECT 44.95 0.22 45.11 0.78 ;
-        RECT 46.585 0.22 46.745 0.78 ;
+        RECT 25.8 0.22 25.96 0.78 ;
+        RECT 27.64 0.22 27.8 0.78 ;
+        RECT 29.74 0.22 29.9 0.78 ;
+        RECT 31.84 0.22 32 0.78 ;
+        RECT 32.86 0.22 33.02 0.78 ;
+        RECT 34.39 0.22 34.55 0.78 ;
+        RECT 36.025 0.22 36.185 0.78 ;
+        RECT 37.72 0.22 37.88 0.78 ;
+        RECT 39.82 0.22 39.98 0.78 ;
+        RECT 41.92 0.22 42.08 0.78 ;
+        RECT 42.94 0.22 43.1 0.78 ;
+        RECT 44.47 0.22 44.63 0.78 ;
+        RECT 46.105 0.22 46.265 0.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.755 0.495 2.085 0.825 ;
       RECT 11.835 0.495 12.165 0.825 ;
-      RECT 29.115 0.495 29.445 0.825 ;
-      RECT 39.195 0.495 39.525 0.825 ;
+      RECT 28.635 0.495 28.965 0.825 ;
+      RECT 38.715 0.495 39.045 0.825 ;
       RECT 1.25 0.515 1.57 0.805 ;
       RECT 3.59 0.515 3.91 0.805 ;
       RECT 4.37 0.515 4.69 0.805 ;
@@ -357,15 +357,15 @@ MACRO CSP3L_B4_X1
       RECT 14.45 0.515 14.77 0.805 ;
       RECT 15.47 0.515 15.79 0.805 ;
       RECT 22.6 0.515 22.92 0.805 ;
-      RECT 24.82 0.515 25.14 0.805 ;
-      RECT 28.61 0.515 28.93 0.805 ;
-      RECT 30.95 0.515 31.27 0.805 ;
-      RECT 31.73 0.515 32.05 0.805 ;
-      RECT 32.75 0.515 33.07 0.805 ;
-      RECT 38.69 0.515 39.01 0.805 ;
-      RECT 41.03 0.515 41.35 0.805 ;
-      RECT 41.81 0.515 42.13 0.805 ;
-      RECT 42.83 0.515 43.15 0.805 ;
+      RECT 24.7 0.515 25.02 0.805 ;
+      RECT 28.13 0.515 28.45 0.805 ;
+      RECT 30.47 0.515 30.79 0.805 ;
+      RECT 31.25 0.515 31.57 0.805 ;
+      RECT 32.27 0.515 32.59 0.805 ;
+      RECT 38.21 0.515 38.53 0.805 ;
+      RECT 40.55 0.515 40.87 0.805 ;
+      RECT 41.33 0.515 41.65 0.805 ;
+      RECT 42.35 0.515 42.67 0.805 ;
       RECT 0.19 0.52 0.35 3.26 ;
       RECT 2.35 0.52 2.51 0.985 ;
       RECT 7 0.52 7.16 0.985 ;
@@ -376,92 +376,93 @@ MACRO CSP3L_B4_X1
       RECT 19.75 0.52 19.91 3.26 ;
       RECT 20.35 0.52 20.51 3.26 ;
       RECT 23.19 0.52 23.35 0.96 ;
-      RECT 24.33 0.52 24.49 0.985 ;
-      RECT 25.47 0.52 25.63 1.145 ;
-      RECT 26.55 0.52 26.71 3.26 ;
-      RECT 27.55 0.52 27.71 3.26 ;
-      RECT 29.71 0.52 29.87 0.985 ;
-      RECT 34.36 0.52 34.52 0.985 ;
-      RECT 37.03 0.52 37.19 3.26 ;
-      RECT 37.63 0.52 37.79 3.26 ;
-      RECT 39.79 0.52 39.95 0.985 ;
-      RECT 44.44 0.52 44.6 0.985 ;
-      RECT 47.11 0.52 47.27 3.26 ;
+      RECT 24.27 0.52 24.43 0.985 ;
+      RECT 25.29 0.52 25.45 1.145 ;
+      RECT 26.31 0.52 26.47 3.26 ;
+      RECT 27.07 0.52 27.23 3.26 ;
+      RECT 29.23 0.52 29.39 0.985 ;
+      RECT 33.88 0.52 34.04 0.985 ;
+      RECT 36.55 0.52 36.71 3.26 ;
+      RECT 37.15 0.52 37.31 3.26 ;
+      RECT 39.31 0.52 39.47 0.985 ;
+      RECT 43.96 0.52 44.12 0.985 ;
+      RECT 46.63 0.52 46.79 3.26 ;
       RECT 23.125 0.96 23.415 1.17 ;
       RECT 2.285 0.985 2.575 1.195 ;
       RECT 6.935 0.985 7.225 1.195 ;
       RECT 12.365 0.985 12.655 1.195 ;
       RECT 17.015 0.985 17.305 1.195 ;
       RECT 20.695 0.985 23.125 1.145 ;
-      RECT 24.33 0.985 25.47 1.145 ;
-      RECT 29.645 0.985 29.935 1.195 ;
-      RECT 34.295 0.985 34.585 1.195 ;
-      RECT 39.725 0.985 40.015 1.195 ;
-      RECT 44.375 0.985 44.665 1.195 ;
+      RECT 24.27 0.985 25.29 1.145 ;
+      RECT 29.165 0.985 29.455 1.195 ;
+      RECT 33.815 0.985 34.105 1.195 ;
+      RECT 39.245 0.985 39.535 1.195 ;
+      RECT 43.895 0.985 44.185 1.195 ;
       RECT 2.575 1.01 5.355 1.17 ;
       RECT 7.225 1.01 8.005 1.17 ;
       RECT 12.655 1.01 15.435 1.17 ;
       RECT 17.305 1.01 18.085 1.17 ;
-      RECT 29.935 1.01 32.715 1.17 ;
-      RECT 34.585 1.01 35.365 1.17 ;
-      RECT 40.015 1.01 42.795 1.17 ;
-      RECT 44.665 1.01 45.445 1.17 ;
-      RECT 26.04 1.185 26.37 1.515 ;
-      RECT 24.265 1.33 24.555 1.355 ;
-      RECT 24.835 1.33 25.125 1.355 ;
-      RECT 25.405 1.33 25.695 1.355 ;
+      RECT 29.455 1.01 32.235 1.17 ;
+      RECT 34.105 1.01 34.885 1.17 ;
+      RECT 39.535 1.01 42.315 1.17 ;
+      RECT 44.185 1.01 44.965 1.17 ;
+      RECT 25.8 1.185 26.13 1.515 ;
+      RECT 24.205 1.33 24.495 1.355 ;
+      RECT 24.715 1.33 25.005 1.355 ;
+      RECT 25.225 1.33 25.515 1.355 ;
       RECT 3.605 1.355 3.895 1.565 ;
       RECT 13.685 1.355 13.975 1.565 ;
       RECT 20.51 1.355 22.605 1.515 ;
-      RECT 24.265 1.355 26.04 1.515 ;
-      RECT 30.965 1.355 31.255 1.565 ;
-      RECT 41.045 1.355 41.335 1.565 ;
+      RECT 24.205 1.355 25.8 1.515 ;
+      RECT 30.485 1.355 30.775 1.565 ;
+      RECT 40.565 1.355 40.855 1.565 ;
       RECT 3.895 1.38 6.955 1.54 ;
       RECT 13.975 1.38 17.035 1.54 ;
-      RECT 31.255 1.38 34.315 1.54 ;
-      RECT 41.335 1.38 44.395 1.54 ;
-      RECT 24.265 1.515 24.555 1.54 ;
-      RECT 24.835 1.515 25.125 1.54 ;
-      RECT 25.405 1.515 25.695 1.54 ;
+      RECT 30.775 1.38 33.835 1.54 ;
+      RECT 40.855 1.38 43.915 1.54 ;
+      RECT 24.205 1.515 24.495 1.54 ;
+      RECT 24.715 1.515 25.005 1.54 ;
+      RECT 25.225 1.515 25.515 1.54 ;
+      RECT 25.94 1.515 26.1 1.565 ;
       RECT 22.615 1.7 22.905 1.91 ;
-      RECT 22.905 1.725 25.89 1.885 ;
+      RECT 22.905 1.725 25.645 1.885 ;
       RECT 0.35 1.75 4.405 1.91 ;
       RECT 10.43 1.75 14.485 1.91 ;
-      RECT 27.71 1.75 31.765 1.91 ;
-      RECT 37.79 1.75 41.845 1.91 ;
-      RECT 26.38 1.785 26.55 2.115 ;
+      RECT 27.23 1.75 31.285 1.91 ;
+      RECT 37.31 1.75 41.365 1.91 ;
+      RECT 26.14 1.785 26.31 2.115 ;
       RECT 1.035 2.095 9.67 2.255 ;
       RECT 11.115 2.095 19.75 2.255 ;
-      RECT 28.395 2.095 37.03 2.255 ;
-      RECT 38.475 2.095 47.11 2.255 ;
+      RECT 27.915 2.095 36.55 2.255 ;
+      RECT 37.995 2.095 46.63 2.255 ;
       RECT 5.405 2.44 5.695 2.65 ;
       RECT 15.485 2.44 15.775 2.65 ;
-      RECT 32.765 2.44 33.055 2.65 ;
-      RECT 42.845 2.44 43.135 2.65 ;
+      RECT 32.285 2.44 32.575 2.65 ;
+      RECT 42.365 2.44 42.655 2.65 ;
       RECT 0.535 2.465 4.405 2.625 ;
       RECT 4.96 2.465 5.405 2.625 ;
       RECT 5.695 2.465 9.145 2.625 ;
       RECT 10.615 2.465 14.485 2.625 ;
       RECT 15.04 2.465 15.485 2.625 ;
       RECT 15.775 2.465 19.225 2.625 ;
-      RECT 27.895 2.465 31.765 2.625 ;
-      RECT 32.32 2.465 32.765 2.625 ;
-      RECT 33.055 2.465 36.505 2.625 ;
-      RECT 37.975 2.465 41.845 2.625 ;
-      RECT 42.4 2.465 42.845 2.625 ;
-      RECT 43.135 2.465 46.585 2.625 ;
+      RECT 27.415 2.465 31.285 2.625 ;
+      RECT 31.84 2.465 32.285 2.625 ;
+      RECT 32.575 2.465 36.025 2.625 ;
+      RECT 37.495 2.465 41.365 2.625 ;
+      RECT 41.92 2.465 42.365 2.625 ;
+      RECT 42.655 2.465 46.105 2.625 ;
       RECT 1.33 2.625 1.49 2.965 ;
       RECT 4.96 2.625 5.12 3.26 ;
       RECT 11.41 2.625 11.57 2.965 ;
       RECT 15.04 2.625 15.2 3.26 ;
-      RECT 28.69 2.625 28.85 2.965 ;
-      RECT 32.32 2.625 32.48 3.26 ;
-      RECT 38.77 2.625 38.93 2.965 ;
-      RECT 42.4 2.625 42.56 3.26 ;
+      RECT 28.21 2.625 28.37 2.965 ;
+      RECT 31.84 2.625 32 3.26 ;
+      RECT 38.29 2.625 38.45 2.965 ;
+      RECT 41.92 2.625 42.08 3.26 ;
       RECT 4.365 2.945 4.695 3.275 ;
       RECT 14.445 2.945 14.775 3.275 ;
-      RECT 31.725 2.945 32.055 3.275 ;
-      RECT 41.805 2.945 42.135 3.275 ;
+      RECT 31.245 2.945 31.575 3.275 ;
+      RECT 41.325 2.945 41.655 3.275 ;
       RECT 1.25 2.965 1.57 3.255 ;
       RECT 1.76 2.965 2.08 3.255 ;
       RECT 2.54 2.965 2.86 3.255 ;
@@ -474,18 +475,18 @@ MACRO CSP3L_B4_X1
       RECT 16.49 2.965 16.81 3.255 ;
       RECT 22.6 2.965 22.92 3.255 ;
       RECT 23.11 2.965 23.43 3.255 ;
-      RECT 24.25 2.965 24.57 3.255 ;
-      RECT 25.39 2.965 25.71 3.255 ;
-      RECT 28.61 2.965 28.93 3.255 ;
-      RECT 29.12 2.965 29.44 3.255 ;
-      RECT 29.9 2.965 30.22 3.255 ;
-      RECT 31.22 2.965 31.54 3.255 ;
-      RECT 33.77 2.965 34.09 3.255 ;
-      RECT 38.69 2.965 39.01 3.255 ;
-      RECT 39.2 2.965 39.52 3.255 ;
-      RECT 39.98 2.965 40.3 3.255 ;
-      RECT 41.3 2.965 41.62 3.255 ;
-      RECT 43.85 2.965 44.17 3.255 ;
+      RECT 24.19 2.965 24.51 3.255 ;
+      RECT 25.21 2.965 25.53 3.255 ;
+      RECT 28.13 2.965 28.45 3.255 ;
+      RECT 28.64 2.965 28.96 3.255 ;
+      RECT 29.42 2.965 29.74 3.255 ;
+      RECT 30.74 2.965 31.06 3.255 ;
+      RECT 33.29 2.965 33.61 3.255 ;
+      RECT 38.21 2.965 38.53 3.255 ;
+      RECT 38.72 2.965 39.04 3.255 ;
+      RECT 39.5 2.965 39.82 3.255 ;
+      RECT 40.82 2.965 41.14 3.255 ;
+      RECT 43.37 2.965 43.69 3.255 ;
       RECT 1.33 3.255 1.49 3.26 ;
       RECT 1.84 3.255 2 3.26 ;
       RECT 2.62 3.255 2.78 3.26 ;
@@ -498,25 +499,25 @@ MACRO CSP3L_B4_X1
       RECT 16.57 3.255 16.73 3.26 ;
       RECT 22.68 3.255 22.84 3.26 ;
       RECT 23.19 3.255 23.35 3.26 ;
-      RECT 24.33 3.255 24.49 3.26 ;
-      RECT 25.47 3.255 25.63 3.26 ;
-      RECT 28.69 3.255 28.85 3.26 ;
-      RECT 29.2 3.255 29.36 3.26 ;
-      RECT 29.98 3.255 30.14 3.26 ;
-      RECT 31.3 3.255 31.46 3.26 ;
-      RECT 33.85 3.255 34.01 3.26 ;
-      RECT 38.77 3.255 38.93 3.26 ;
-      RECT 39.28 3.255 39.44 3.26 ;
-      RECT 40.06 3.255 40.22 3.26 ;
-      RECT 41.38 3.255 41.54 3.26 ;
-      RECT 43.93 3.255 44.09 3.26 ;
+      RECT 24.27 3.255 24.43 3.26 ;
+      RECT 25.29 3.255 25.45 3.26 ;
+      RECT 28.21 3.255 28.37 3.26 ;
+      RECT 28.72 3.255 28.88 3.26 ;
+      RECT 29.5 3.255 29.66 3.26 ;
+      RECT 30.82 3.255 30.98 3.26 ;
+      RECT 33.37 3.255 33.53 3.26 ;
+      RECT 38.29 3.255 38.45 3.26 ;
+      RECT 38.8 3.255 38.96 3.26 ;
+      RECT 39.58 3.255 39.74 3.26 ;
+      RECT 40.9 3.255 41.06 3.26 ;
+      RECT 43.45 3.255 43.61 3.26 ;
     LAYER Metal2 ;
-      RECT 0.105 0.105 47.415 0.305 ;
+      RECT 0.105 0.105 46.935 0.305 ;
       RECT 1.82 0.305 2.02 3.255 ;
       RECT 11.9 0.305 12.1 3.255 ;
-      RECT 26.105 0.305 26.305 1.495 ;
-      RECT 29.18 0.305 29.38 3.255 ;
-      RECT 39.26 0.305 39.46 3.255 ;
+      RECT 25.865 0.305 26.065 1.495 ;
+      RECT 28.7 0.305 28.9 3.255 ;
+      RECT 38.78 0.305 38.98 3.255 ;
       RECT 1.31 0.515 1.51 3.255 ;
       RECT 3.65 0.515 3.85 1.73 ;
       RECT 4.43 0.515 4.63 3.465 ;
@@ -526,56 +527,56 @@ MACRO CSP3L_B4_X1
       RECT 14.51 0.515 14.71 3.465 ;
       RECT 15.53 0.515 15.73 2.69 ;
       RECT 22.66 0.515 22.86 3.255 ;
-      RECT 24.88 0.515 25.08 1.58 ;
-      RECT 28.67 0.515 28.87 3.255 ;
-      RECT 31.01 0.515 31.21 1.73 ;
-      RECT 31.79 0.515 31.99 3.465 ;
-      RECT 32.81 0.515 33.01 2.69 ;
-      RECT 38.75 0.515 38.95 3.255 ;
-      RECT 41.09 0.515 41.29 1.73 ;
-      RECT 41.87 0.515 42.07 3.465 ;
-      RECT 42.89 0.515 43.09 2.69 ;
+      RECT 24.76 0.515 24.96 1.58 ;
+      RECT 28.19 0.515 28.39 3.255 ;
+      RECT 30.53 0.515 30.73 1.73 ;
+      RECT 31.31 0.515 31.51 3.465 ;
+      RECT 32.33 0.515 32.53 2.69 ;
+      RECT 38.27 0.515 38.47 3.255 ;
+      RECT 40.61 0.515 40.81 1.73 ;
+      RECT 41.39 0.515 41.59 3.465 ;
+      RECT 42.41 0.515 42.61 2.69 ;
       RECT 23.17 0.92 23.37 3.255 ;
       RECT 2.33 0.945 2.53 1.73 ;
       RECT 6.98 0.945 7.18 1.93 ;
       RECT 12.41 0.945 12.61 1.73 ;
       RECT 17.06 0.945 17.26 1.93 ;
-      RECT 29.69 0.945 29.89 1.73 ;
-      RECT 34.34 0.945 34.54 1.93 ;
-      RECT 39.77 0.945 39.97 1.73 ;
-      RECT 44.42 0.945 44.62 1.93 ;
-      RECT 24.31 1.29 24.51 3.255 ;
-      RECT 25.45 1.29 25.65 3.255 ;
+      RECT 29.21 0.945 29.41 1.73 ;
+      RECT 33.86 0.945 34.06 1.93 ;
+      RECT 39.29 0.945 39.49 1.73 ;
+      RECT 43.94 0.945 44.14 1.93 ;
+      RECT 24.25 1.29 24.45 3.255 ;
+      RECT 25.27 1.29 25.47 3.255 ;
       RECT 8.03 1.315 8.23 3.255 ;
       RECT 18.11 1.315 18.31 3.255 ;
-      RECT 35.39 1.315 35.59 3.255 ;
-      RECT 45.47 1.315 45.67 3.255 ;
+      RECT 34.91 1.315 35.11 3.255 ;
+      RECT 44.99 1.315 45.19 3.255 ;
       RECT 2.33 1.73 2.8 1.93 ;
       RECT 3.65 1.73 4.12 1.93 ;
       RECT 6.47 1.73 6.98 1.93 ;
       RECT 12.41 1.73 12.88 1.93 ;
       RECT 13.73 1.73 14.2 1.93 ;
       RECT 16.55 1.73 17.06 1.93 ;
-      RECT 29.69 1.73 30.16 1.93 ;
-      RECT 31.01 1.73 31.48 1.93 ;
-      RECT 33.83 1.73 34.34 1.93 ;
-      RECT 39.77 1.73 40.24 1.93 ;
-      RECT 41.09 1.73 41.56 1.93 ;
-      RECT 43.91 1.73 44.42 1.93 ;
-      RECT 26.445 1.805 26.645 3.465 ;
+      RECT 29.21 1.73 29.68 1.93 ;
+      RECT 30.53 1.73 31 1.93 ;
+      RECT 33.35 1.73 33.86 1.93 ;
+      RECT 39.29 1.73 39.76 1.93 ;
+      RECT 40.61 1.73 41.08 1.93 ;
+      RECT 43.43 1.73 43.94 1.93 ;
+      RECT 26.205 1.805 26.405 3.465 ;
       RECT 2.6 1.93 2.8 3.255 ;
       RECT 3.92 1.93 4.12 3.255 ;
       RECT 6.47 1.93 6.67 3.255 ;
       RECT 12.68 1.93 12.88 3.255 ;
       RECT 14 1.93 14.2 3.255 ;
       RECT 16.55 1.93 16.75 3.255 ;
-      RECT 29.96 1.93 30.16 3.255 ;
-      RECT 31.28 1.93 31.48 3.255 ;
-      RECT 33.83 1.93 34.03 3.255 ;
-      RECT 40.04 1.93 40.24 3.255 ;
-      RECT 41.36 1.93 41.56 3.255 ;
-      RECT 43.91 1.93 44.11 3.255 ;
-      RECT 0.105 3.465 47.415 3.665 ;
+      RECT 29.48 1.93 29.68 3.255 ;
+      RECT 30.8 1.93 31 3.255 ;
+      RECT 33.35 1.93 33.55 3.255 ;
+      RECT 39.56 1.93 39.76 3.255 ;
+      RECT 40.88 1.93 41.08 3.255 ;
+      RECT 43.43 1.93 43.63 3.255 ;
+      RECT 0.105 3.465 46.935 3.665 ;
   END
 END CSP3L_B4_X1
 
@@ -583,7 +584,7 @@ MACRO CSP3L_PG_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN CSP3L_PG_X1 0 0 ;
-  SIZE 7.2 BY 3.78 ;
+  SIZE 6.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN P
@@ -592,39 +593,40 @@ MACRO CSP3L_PG_X1
     ANTENNADIFFAREA 0.5100 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.39 0.52 6.55 3.26 ;
-        RECT 6.22 1.785 6.39 2.115 ;
+        RECT 6.15 0.52 6.31 3.26 ;
+        RECT 5.98 1.785 6.15 2.115 ;
     END
   END P
   PIN PN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4700 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.5700 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.66 0.515 4.98 0.805 ;
-        RECT 5.88 1.185 6.21 1.515 ;
-        RECT 4.105 1.33 4.395 1.355 ;
-        RECT 4.675 1.33 4.965 1.355 ;
-        RECT 5.245 1.33 5.535 1.355 ;
-        RECT 4.105 1.355 5.88 1.515 ;
-        RECT 4.105 1.515 4.395 1.54 ;
-        RECT 4.675 1.515 4.965 1.54 ;
-        RECT 5.245 1.515 5.535 1.54 ;
-        RECT 4.09 2.965 4.41 3.255 ;
-        RECT 5.23 2.965 5.55 3.255 ;
-        RECT 4.17 3.255 4.33 3.26 ;
-        RECT 5.31 3.255 5.47 3.26 ;
+        RECT 4.54 0.515 4.86 0.805 ;
+        RECT 5.64 1.185 5.97 1.515 ;
+        RECT 4.045 1.33 4.335 1.355 ;
+        RECT 4.555 1.33 4.845 1.355 ;
+        RECT 5.065 1.33 5.355 1.355 ;
+        RECT 4.045 1.355 5.64 1.515 ;
+        RECT 4.045 1.515 4.335 1.54 ;
+        RECT 4.555 1.515 4.845 1.54 ;
+        RECT 5.065 1.515 5.355 1.54 ;
+        RECT 5.78 1.515 5.94 1.565 ;
+        RECT 4.03 2.965 4.35 3.255 ;
+        RECT 5.05 2.965 5.37 3.255 ;
+        RECT 4.11 3.255 4.27 3.26 ;
+        RECT 5.13 3.255 5.29 3.26 ;
     END
   END PN
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2340 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2990 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.265 2.185 5.235 2.345 ;
+        RECT 3.265 2.185 5.085 2.345 ;
         RECT 3.515 2.345 3.845 2.515 ;
     END
   END CLK
@@ -636,9 +638,9 @@ MACRO CSP3L_PG_X1
       LAYER Metal1 ;
         RECT 1.95 3 2.11 3.56 ;
         RECT 3.6 3 3.76 3.56 ;
-        RECT 4.74 3 4.9 3.56 ;
-        RECT 5.88 3 6.04 3.56 ;
-        RECT 0 3.56 7.2 4 ;
+        RECT 4.62 3 4.78 3.56 ;
+        RECT 5.64 3 5.8 3.56 ;
+        RECT 0 3.56 6.72 4 ;
     END
   END VDD
   PIN VSS
@@ -647,10 +649,10 @@ MACRO CSP3L_PG_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0 -0.22 6.72 0.22 ;
         RECT 0.76 0.22 0.92 0.78 ;
         RECT 3.6 0.22 3.76 0.78 ;
-        RECT 5.865 0.22 6.025 0.78 ;
+        RECT 5.64 0.22 5.8 0.78 ;
     END
   END VSS
   OBS
@@ -658,24 +660,24 @@ MACRO CSP3L_PG_X1
       RECT 2.44 0.515 2.76 0.805 ;
       RECT 0.19 0.52 0.35 3.26 ;
       RECT 3.03 0.52 3.19 0.96 ;
-      RECT 4.17 0.52 4.33 0.985 ;
-      RECT 5.31 0.52 5.47 1.145 ;
+      RECT 4.11 0.52 4.27 0.985 ;
+      RECT 5.13 0.52 5.29 1.145 ;
       RECT 2.965 0.96 3.255 1.17 ;
       RECT 0.535 0.985 2.965 1.145 ;
-      RECT 4.17 0.985 5.31 1.145 ;
+      RECT 4.11 0.985 5.13 1.145 ;
       RECT 0.35 1.355 2.445 1.515 ;
       RECT 2.455 1.7 2.745 1.91 ;
-      RECT 2.745 1.725 5.73 1.885 ;
+      RECT 2.745 1.725 5.485 1.885 ;
       RECT 2.44 2.965 2.76 3.255 ;
       RECT 2.95 2.965 3.27 3.255 ;
       RECT 2.52 3.255 2.68 3.26 ;
       RECT 3.03 3.255 3.19 3.26 ;
     LAYER Metal2 ;
       RECT 2.5 0.515 2.7 3.255 ;
-      RECT 4.72 0.515 4.92 1.58 ;
+      RECT 4.6 0.515 4.8 1.58 ;
       RECT 3.01 0.92 3.21 3.255 ;
-      RECT 4.15 1.29 4.35 3.255 ;
-      RECT 5.29 1.29 5.49 3.255 ;
+      RECT 4.09 1.29 4.29 3.255 ;
+      RECT 5.11 1.29 5.31 3.255 ;
   END
 END CSP3L_PG_X1
 

@@ -8,7 +8,7 @@ DIRECTIONS = {"P": "OUTPUT", "PN": "OUTPUT", "CLK": "INPUT"}
 # gate contacts there. CLK has T3 to itself, 460 nm above T2, to keep its coupling low.
 T0, T1, T2, T3 = 1065, 1435, 1805, 2265
 PIN = 330
-NAND_PMOS = 250
+NAND_PMOS = 500
 NAND_NMOS = 500
 # devices in series in each delay stage
 STAGE = 4
@@ -128,13 +128,13 @@ def route(drawing, placement):
     wire.track(drawing, "clk_n", T0, x[0] + 110, top[0])
 
     # clk_delay_n to both outer nand columns, its nmos drain over the clk_n track. The far contact
-    # sits 75 nm left of its column, so that its pad keeps Gat.b to the PN pad on the inverter below.
+    # sits 110 nm left of its column, so that its pad keeps Gat.b to the PN pad on the inverter below.
     top, bottom = via("clk_delay_n", at("p", CLOCK, "left")), via("clk_delay_n", at("n", CLOCK, "left"))
     wire.path(drawing, "Metal2", "clk_delay_n", [bottom, top])
     wire.via1(drawing, top[0], T2, "clk_delay_n", vertical_m1=False)
     gate(NAND, T2)
-    gate(NAND + 3, T2, -75)
-    wire.track(drawing, "clk_delay_n", T2, top[0], x[NAND + 3] - 75)
+    gate(NAND + 3, T2, -110)
+    wire.track(drawing, "clk_delay_n", T2, top[0], x[NAND + 3] - 110)
 
     # CLK to the clock inverter and the inner nand columns, pin over the gap between them
     gate(CLOCK, T3)
@@ -151,10 +151,18 @@ def route(drawing, placement):
     # PN: both pmos drains and the nmos drain through metal2 to a track, on to the inverter
     for kind, gap in (("p", NAND + 1), ("n", NAND + 2), ("p", NAND + 3)):
         drop("PN", at(kind, gap), T1)
-    # the inverter's contact sits 135 nm left of its column to keep M1.b to the P strap at the edge
-    offset = -135
-    gate(INVERTER, T1, offset)
-    wire.track(drawing, "PN", T1, at("p", NAND + 1)[0], x[INVERTER] + offset)
+    # the inverter's contact sits between the last nand column and the P strap, as far from each as Gat.b
+    # and M1.b allow, with its metal1 cap along the column rather than the track to clear the strap
+    offset = -115
+    stub = rules.POLY_WIDTH // 2
+    drawing.box("GatPoly", x[INVERTER] + offset - stub, T1 - stub, x[INVERTER] + stub, T1 + stub, "PN")
+    pad = rules.CONT // 2 + rules.CONT_POLY_ENCLOSURE
+    centre = x[INVERTER] + offset
+    drawing.box("GatPoly", centre - pad, T1 - pad, centre + pad, T1 + pad, "PN")
+    drawing.box("Cont", centre - rules.CONT // 2, T1 - rules.CONT // 2, centre + rules.CONT // 2, T1 + rules.CONT // 2, "PN")
+    cap = rules.CONT // 2 + rules.M1_ENDCAP
+    drawing.box("Metal1", centre - rules.CONT // 2, T1 - cap, centre + rules.CONT // 2, T1 + cap, "PN")
+    wire.track(drawing, "PN", T1, at("p", NAND + 1)[0], centre)
     pins = _pins(placement)
     pin("PN", pins["PN"])
 
