@@ -108,104 +108,10 @@ end
 let idle_high = period_length/2 - ramp_length
 alter @vclock_drive[pulse] = [ $&vdd_level 0 1 $&ramp_length $&ramp_length $&idle_high $&period_length ]
 alter @vdata_drive[pulse] = [ $&vdd_level $&vdd_level 1 $&ramp_length $&ramp_length $&idle_high $&period_length ]
+set tracks = ( cp3l_rise cp3l_fall dfrbp_rise dfrbp_fall )
 compose rising values 1 0 1 0
-* ngspice reads a bare negative number after another as a subtraction, so these stand in parentheses
-compose fine_offsets values 15e-12 10e-12 5e-12 (-5e-12) (-10e-12) (-15e-12)
-let coarse_step = 20e-12
-let coarse_last = -1e-9
-let coarse_first = 400e-12
-let coarse_index = 0
-let leads = vector(4)*0 + first_lead
-let clkq = vector(4)
-let best_dq = vector(4)
-let best_lead = vector(4)
-let found = vector(4)*0
-let capturing = vector(4)*0 + 1
-let phase = 0
-let fine_index = 0
-let coarse_best = vector(4)
-while phase < 3
-  let k = 0
-  foreach name cp3l_rise cp3l_fall dfrbp_rise dfrbp_fall
-    let data_start = edge_time - leads[k] - ramp_length/2
-    let data_end = data_start + ramp_length
-    let level_before = vdd_level*(1 - rising[k])
-    let level_after = vdd_level*rising[k]
-    alter @vd_{$name}[pwl] = [ 0 $&level_before $&data_start $&level_before $&data_end $&level_after ]
-    let k = k + 1
-  end
-  tran 20p 4.5n
-  let before = length(time)*mean(time lt check_time)
-  let k = 0
-  foreach name cp3l_rise cp3l_fall dfrbp_rise dfrbp_fall
-    let q_old = v(q_{$name})[before]
-    let q_new = v(q_{$name})[length(time)-1]
-    let written = 0
-    if rising[k] = 1
-      if q_old < low
-        if q_new > high
-          let written = 1
-        end
-      end
-    else
-      if q_old > high
-        if q_new < low
-          let written = 1
-        end
-      end
-    end
-    if written = 1
-      meas tran q_time when v(q_{$name})=$&half cross=last
-      let dq = q_time - (edge_time - leads[k])
-      if phase = 0
-        let clkq[k] = q_time - edge_time
-      end
-      if found[k] = 0
-        let best_dq[k] = dq
-        let best_lead[k] = leads[k]
-        let found[k] = 1
-      end
-      if dq < best_dq[k]
-        let best_dq[k] = dq
-        let best_lead[k] = leads[k]
-      end
-    else
-      if phase = 0
-        echo "Error: $name kept its old Q although D settled long before the clock edge"
-      end
-      let capturing[k] = 0
-    end
-    let k = k + 1
-  end
-  destroy all
-  if phase = 0
-    let phase = 1
-  else
-    if phase = 1
-      let coarse_index = coarse_index + 1
-      if coarse_first - coarse_index*coarse_step < coarse_last
-        let phase = 2
-      end
-      if vecmax(capturing) = 0
-        let phase = 2
-      end
-      let coarse_best = best_lead
-    else
-      let fine_index = fine_index + 1
-    end
-  end
-  if phase = 2
-    if fine_index = length(fine_offsets)
-      let phase = 3
-    end
-  end
-  if phase = 1
-    let leads = vector(4)*0 + coarse_first - coarse_index*coarse_step
-  end
-  if phase = 2
-    let leads = coarse_best + fine_offsets[fine_index]
-  end
-end
+let last_lead = -1e-9
+source benches/data_arrival_search.sp
 
 * figures in joules and seconds
 let energy_cp3l_hold0 = energy_cp3l[0]
@@ -223,9 +129,6 @@ let clkq_cp3l_fall = clkq[1]
 let clkq_dfrbp_rise = clkq[2]
 let clkq_dfrbp_fall = clkq[3]
 print clkq_cp3l_rise clkq_cp3l_fall clkq_dfrbp_rise clkq_dfrbp_fall
-if vecmin(found) = 0
-  echo "Error: a cell captured at no data arrival of the sweep"
-end
 let dq_cp3l_rise = best_dq[0]
 let dq_cp3l_fall = best_dq[1]
 let dq_dfrbp_rise = best_dq[2]

@@ -2,51 +2,38 @@ import argparse
 import json
 import os
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
-from . import budget, cells, groups, liberty, spice, verilog, write_check
+from . import budget, cells, generator, groups, latch, liberty, spice, verilog, write_check
 
 ROOT = spice.ROOT
 
 
-def characterise(cell, corner, folder, pool):
-    """Every group of one cell at one corner, as the result dict that the Liberty writer reads."""
-    work = groups.Cell(cell, corner, folder, pool)
-    started = time.monotonic()
-    with ThreadPoolExecutor(2) as side:
-        power = side.submit(work.power)
-        delay = side.submit(work.delay)
-        leakage, input_energy, capacitance = power.result()
-        delay_tables, q_energy = delay.result()
-    mean_leakage = sum(leakage.values()) / len(leakage)
-    for edge in q_energy:
-        q_energy[edge] = [[value - mean_leakage * groups.HIGH for value in row] for row in q_energy[edge]]
-    constraints, clkq, reset = work.constraints(delay_tables)
-    pulse = work.pulse_width(constraints["setup"], clkq, reset)
-    drive = cell.name.rsplit("_", 1)[1]
-    return {
-        "cell": cell.name,
-        "kind": cell.kind,
-        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
-                   "library": corner.library},
-        "area_um2": cell.area(),
-        "footprint": cell.footprint,
-        "pins": {"CLK": "input", "D": "input", "Q": "output"},
-        "axes": {"slew_s": groups.SLEWS, "load_f": groups.LOADS, "clock_slew_s": groups.CONSTRAINT_SLEWS,
-                 "data_slew_s": groups.CONSTRAINT_SLEWS, "pulse_slew_s": [groups.PULSE_SLEW]},
-        "clk_to_q": delay_tables,
-        "q_energy_j": q_energy,
-        "setup_s": constraints["setup"],
-        "hold_s": constraints["hold"],
-        "min_pulse_width_s": pulse,
-        "capacitance_f": capacitance,
-        "input_energy_j": input_energy,
-        "leakage_w": leakage,
-        "limits": {"CLK_max_transition_s": groups.CLK_MAX_TRANSITION, "Q_max_capacitance_f": groups.Q_MAX_CAPACITANCE[drive]},
-        "budget": {"trials": work.trials, "cpu_s": round(work.seconds, 1), "wall_s": round(time.monotonic() - started, 1)},
-    }
+def start(cell, corner, folder, pool, shared, netlist=None):
+    """The characterisation of one cell at one corner.
+
+    The generator's max_capacitance waits for the latch's pin capacitance, and the latch's constraints wait for the
+    generator's P to PN skew, each shared through a future of its corner.
+    """
+    pins, skew = shared["pins"][corner.name], shared["skew"][corner.name]
+    try:
+        if cell.kind == "generator":
+            return generator.characterise(cell, corner, folder, pool, lambda: fanout(pins.result()), netlist, skew.set_result)
+        if cell.kind == "latch":
+            return latch.characterise(cell, corner, folder, pool, skew.result, netlist, pins.set_result)
+    except BaseException as error:
+        # the other cell of the pair stops with this error rather than wait for ever
+        for future in (pins, skew):
+            if not future.done():
+                future.set_exception(error)
+        raise
+    return groups.characterise(cell, corner, folder, pool, netlist)
+
+
+def fanout(measured):
+    """The latch's P and PN capacitance, as Liberty gives it."""
+    return {pin: (measured[pin]["rise"] + measured[pin]["fall"]) / 2 for pin in ("P", "PN")}
 
 
 def main():
@@ -69,9 +56,16 @@ def main():
             points = pushout.record(chosen_cells[0], corner, work / "pushout", pool, path, groups.SLEWS[0], groups.SLEWS[4], "rise")
         print(f"wrote {points} points to {path}")
         return
-    with ThreadPoolExecutor(arguments.jobs) as pool, ThreadPoolExecutor(len(chosen) * len(chosen_cells) + 1) as drivers:
-        checks = {cell.name: drivers.submit(write_check.fast_write, cell, work / cell.name / "ff_write") for cell in chosen_cells}
-        runs = {(cell.name, corner.name): drivers.submit(characterise, cell, corner, work / cell.name / corner.name, pool)
+    kinds = {cell.kind for cell in chosen_cells}
+    if ("generator" in kinds) != ("latch" in kinds):
+        raise spice.CharacteriseError("the generator's max_capacitance needs the latch's pin capacitance and the latch's "
+                                      "constraints need the generator's skew, so CSP3L_PG_X1 and CSP3L_X1 are built together")
+    shared = {name: {corner.name: Future() for corner in chosen} for name in ("pins", "skew")}
+    self_pulsed = [cell for cell in chosen_cells if cell.kind in ("ff", "ff_bank")]
+    with ThreadPoolExecutor(arguments.jobs) as pool, ThreadPoolExecutor(len(chosen) * len(chosen_cells) + len(self_pulsed)) as drivers:
+        checks = {cell.name: drivers.submit(write_check.fast_write, cell, work / cell.name / "ff_write", bench=write_check.BENCHES[cell.kind])
+                  for cell in self_pulsed}
+        runs = {(cell.name, corner.name): drivers.submit(start, cell, corner, work / cell.name / corner.name, pool, shared)
                 for cell in chosen_cells for corner in chosen}
         for name, check in checks.items():
             print(f"{name}: ff write at 375 ps and 50 fF, q_error {check.result():.3g}")
@@ -90,8 +84,9 @@ def main():
             verilog.write(path, arguments.out / "verilog")
 
 
-try:
-    main()
-except spice.CharacteriseError as error:
-    print(f"characterise: {error}", file=sys.stderr)
-    sys.exit(1)
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,7 @@
 from . import spice
 
-# trials per corner, from the architecture's budget table
-BUDGET = {"ff": 277, "latch": 254, "generator": 59}
+# trials per corner, from the architecture's budget table; a bank searches its bits together at the cost of one ff
+BUDGET = {"ff": 277, "ff_bank": 277, "latch": 254, "generator": 59}
 
 
 def check(results):

@@ -14,7 +14,8 @@ PW = 1e12
 
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 FF_PINS = {"CLK": "input", "D": "input", "Q": "output"}
-WHEN = re.compile(r"!?[A-Za-z_]\w*(?:&!?[A-Za-z_]\w*)*")
+PIN = r"[A-Za-z_]\w*(?:\[\d+\])?"
+WHEN = re.compile(rf"!?{PIN}(?:&!?{PIN})*")
 
 
 class LibertyError(Exception):
@@ -96,7 +97,7 @@ class Result:
         pins = self.get("pins")
         if not isinstance(text, str) or not WHEN.fullmatch(text):
             raise LibertyError(f"{self.cell}: {where} {text!r} is no product of pins such as !D&Q")
-        unknown = sorted(set(re.findall(r"\w+", text)) - set(pins))
+        unknown = sorted(set(re.findall(PIN, text)) - set(pins))
         if unknown:
             raise LibertyError(f"{self.cell}: {where} {text!r} names {', '.join(unknown)}, not a pin")
         return text
@@ -172,6 +173,11 @@ class Templates:
 
     def __init__(self):
         self.used = {}
+        self.buses = set()
+
+    def bus(self, width):
+        self.buses.add(width)
+        return f"bus{width}"
 
     def name(self, axes, *indexes):
         name = f"{axes}_{'x'.join(str(len(index)) for index in indexes)}"
@@ -179,6 +185,15 @@ class Templates:
         return name
 
     def write(self, text):
+        for width in sorted(self.buses):
+            text.open("type", f"bus{width}")
+            text.simple("base_type", "array")
+            text.simple("data_type", "bit")
+            text.simple("bit_width", str(width))
+            text.simple("bit_from", str(width - 1))
+            text.simple("bit_to", "0")
+            text.simple("downto", "true")
+            text.close()
         for name, (axes, indexes) in self.used.items():
             kind, *variables = self.VARIABLES[axes]
             text.open(kind, name)
@@ -225,45 +240,35 @@ def same_point(first, second):
     return number(first) == number(second)
 
 
-def ff_cell(text, templates, result):
-    cell = result.cell
-    pins = result.get("pins")
-    if pins != FF_PINS:
-        raise LibertyError(f"{cell}: pins {pins} do not fit the ff model, which has input CLK and D and output Q")
-    slews = result.axis("slew_s")
-    loads = result.axis("load_f")
-    clock_slews = result.axis("clock_slew_s")
-    data_slews = result.axis("data_slew_s")
-    max_transition = result.value("limits", "CLK_max_transition_s")
-    max_capacitance = result.value("limits", "Q_max_capacitance_f")
-    if not same_point(slews[-1] * NS, max_transition * NS):
-        raise LibertyError(f"{cell}: the slew axis ends at {number(slews[-1] * NS)} ns, "
-                           f"not at the CLK max_transition of {number(max_transition * NS)} ns")
-    if not same_point(loads[-1] * PF, max_capacitance * PF):
-        raise LibertyError(f"{cell}: the load axis ends at {number(loads[-1] * PF)} pF, "
-                           f"not at the Q max_capacitance of {number(max_capacitance * PF)} pF")
-    slew_index = [value * NS for value in slews]
-    load_index = [value * PF for value in loads]
-    clock_index = [value * NS for value in clock_slews]
-    data_index = [value * NS for value in data_slews]
+def scaled(table, scale):
+    return [[value * scale for value in row] for row in table]
 
-    delay = {name: result.table(("clk_to_q", name), "slew_s", "load_f")
-             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    q_energy = {edge: result.table(("q_energy_j", edge), "slew_s", "load_f") for edge in ("rise", "fall")}
-    constraints = {(kind, edge): result.table((f"{kind}_s", edge), "data_slew_s", "clock_slew_s")
-                   for kind in ("setup", "hold") for edge in ("rise", "fall")}
-    widths = {level: result.series(("min_pulse_width_s", level), "pulse_slew_s") for level in ("high", "low")}
-    pulse_index = [value * NS for value in result.axis("pulse_slew_s")]
+
+def axis_ends_at(result, axis, limit, unit, what):
+    points = result.axis(axis)
+    scale = NS if unit == "ns" else PF
+    if not same_point(points[-1] * scale, limit * scale):
+        name = {"ns": "slew", "pF": "load"}[unit]
+        raise LibertyError(f"{result.cell}: the {name} axis ends at {number(points[-1] * scale)} {unit}, "
+                           f"not at the {what} of {number(limit * scale)} {unit}")
+    return points
+
+
+def leakage_states(result):
     leakage = result.get("leakage_w")
     if not isinstance(leakage, Mapping) or not leakage:
-        raise LibertyError(f"{cell}: leakage_w holds no states")
-    leakage = {result.when(when, "leakage_w state"): result.value("leakage_w", when) * PW for when in leakage}
+        raise LibertyError(f"{result.cell}: leakage_w holds no states")
+    return {result.when(when, "leakage_w state"): result.value("leakage_w", when) * PW for when in leakage}
+
+
+def cell_head(text, result):
+    """Area, footprint, leakage and power pins, the opening of every cell."""
+    leakage = leakage_states(result)
     area = result.value("area_um2")
     footprint = result.get("footprint")
     if not isinstance(footprint, str) or not footprint:
-        raise LibertyError(f"{cell}: footprint is {footprint!r}, not a name")
-
-    text.open("cell", cell)
+        raise LibertyError(f"{result.cell}: footprint is {footprint!r}, not a name")
+    text.open("cell", result.cell)
     text.simple("area", number(area))
     text.quoted("cell_footprint", footprint)
     text.simple("cell_leakage_power", number(sum(leakage.values()) / len(leakage)))
@@ -277,6 +282,125 @@ def ff_cell(text, templates, result):
         text.simple("voltage_name", pin)
         text.simple("pg_type", kind)
         text.close()
+
+
+def arc_tables(text, templates, related, kind, sense, tables, slew_index, load_index):
+    text.open("timing")
+    text.quoted("related_pin", related)
+    text.simple("timing_sense", sense)
+    if kind is not None:
+        text.simple("timing_type", kind)
+    template = templates.name("slew_by_load", slew_index, load_index)
+    for name, table in tables.items():
+        text.table(name, template, [slew_index, load_index], scaled(table, NS))
+    text.close()
+
+
+def energy_tables(text, templates, related, energy, slew_index, load_index):
+    text.open("internal_power")
+    text.quoted("related_pin", related)
+    template = templates.name("power_slew_by_load", slew_index, load_index)
+    for edge, table in energy.items():
+        text.table(f"{edge}_power", template, [slew_index, load_index], scaled(table, PJ))
+    text.close()
+
+
+def delay_tables(result, keys):
+    return {name: result.table((*keys, name), "slew_s", "load_f")
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+
+
+def energy_of(result, keys, axis="load_f"):
+    return {edge: result.table((*keys, edge), "slew_s", axis) for edge in ("rise", "fall")}
+
+
+def pulse_width(text, templates, pin, widths, pulse_index):
+    text.open("timing")
+    text.quoted("related_pin", pin)
+    text.simple("timing_type", "min_pulse_width")
+    template = templates.name("clock_slew", pulse_index)
+    for name, values in widths.items():
+        text.table(name, template, [pulse_index], [value * NS for value in values])
+    text.close()
+
+
+def mean_power(text, templates, means, slew_index):
+    text.open("internal_power")
+    template = templates.name("power_slew", slew_index)
+    for edge in ("rise", "fall"):
+        text.table(f"{edge}_power", template, [slew_index], [value * PJ for value in means[edge]])
+    text.close()
+
+
+def constraint_groups(text, templates, related, kinds, constraints, data_index, clock_index):
+    template = templates.name("data_slew_by_clock_slew", data_index, clock_index)
+    for kind, timing_type in kinds:
+        text.open("timing")
+        text.quoted("related_pin", related)
+        text.simple("timing_type", timing_type)
+        for edge in ("rise", "fall"):
+            text.table(f"{edge}_constraint", template, [data_index, clock_index], scaled(constraints[kind, edge], NS))
+        text.close()
+
+
+class Register:
+    """The tables of an ff or a bank: each output's arcs and energy, each data input's constraints."""
+
+    def __init__(self, result, outputs, datas):
+        self.slews = result.axis("slew_s")
+        self.loads = result.axis("load_f")
+        self.max_transition = result.value("limits", "CLK_max_transition_s")
+        self.max_capacitance = result.value("limits", "Q_max_capacitance_f")
+        axis_ends_at(result, "slew_s", self.max_transition, "ns", "CLK max_transition")
+        axis_ends_at(result, "load_f", self.max_capacitance, "pF", "Q max_capacitance")
+        self.slew_index = [value * NS for value in self.slews]
+        self.load_index = [value * PF for value in self.loads]
+        self.clock_index = [value * NS for value in result.axis("clock_slew_s")]
+        self.data_index = [value * NS for value in result.axis("data_slew_s")]
+        self.delay = {output: delay_tables(result, ("clk_to_q", *key)) for output, key in outputs}
+        self.q_energy = {output: energy_of(result, ("q_energy_j", *key)) for output, key in outputs}
+        self.constraints = {data: {(kind, edge): result.table((f"{kind}_s", *key, edge), "data_slew_s", "clock_slew_s")
+                                   for kind in ("setup", "hold") for edge in ("rise", "fall")} for data, key in datas}
+        self.widths = {level: result.series(("min_pulse_width_s", level), "pulse_slew_s") for level in ("high", "low")}
+        self.pulse_index = [value * NS for value in result.axis("pulse_slew_s")]
+
+    def output(self, text, templates, pin):
+        text.open("timing")
+        text.quoted("related_pin", "CLK")
+        text.simple("timing_sense", "non_unate")
+        text.simple("timing_type", "rising_edge")
+        template = templates.name("slew_by_load", self.slew_index, self.load_index)
+        for name, table in self.delay[pin].items():
+            text.table(name, template, [self.slew_index, self.load_index], scaled(table, NS))
+        text.close()
+        energy_tables(text, templates, "CLK", self.q_energy[pin], self.slew_index, self.load_index)
+
+    def clock(self, text, templates, result):
+        text.open("pin", "CLK")
+        text.simple("direction", "input")
+        text.simple("clock", "true")
+        capacitance(text, result, "CLK")
+        text.simple("max_transition", number(self.max_transition * NS))
+        pulse_width(text, templates, "CLK", {"rise_constraint": self.widths["high"], "fall_constraint": self.widths["low"]},
+                    self.pulse_index)
+        means = power_groups(text, templates, result, "CLK", self.slew_index)
+        mean_power(text, templates, means, self.slew_index)
+        text.close()
+
+    def data(self, text, templates, result, pin):
+        capacitance(text, result, pin)
+        constraint_groups(text, templates, "CLK", (("setup", "setup_rising"), ("hold", "hold_rising")), self.constraints[pin],
+                          self.data_index, self.clock_index)
+        power_groups(text, templates, result, pin, self.slew_index)
+
+
+def ff_cell(text, templates, result):
+    cell = result.cell
+    pins = result.get("pins")
+    if pins != FF_PINS:
+        raise LibertyError(f"{cell}: pins {pins} do not fit the ff model, which has input CLK and D and output Q")
+    tables = Register(result, [("Q", ())], [("D", ())])
+    cell_head(text, result)
     text.open("ff", "IQ", "IQN")
     text.quoted("next_state", "D")
     text.quoted("clocked_on", "CLK")
@@ -286,64 +410,185 @@ def ff_cell(text, templates, result):
     text.open("pin", "Q")
     text.simple("direction", "output")
     text.quoted("function", "IQ")
-    text.simple("max_capacitance", number(max_capacitance * PF))
-    text.open("timing")
-    text.quoted("related_pin", "CLK")
-    text.simple("timing_sense", "non_unate")
-    text.simple("timing_type", "rising_edge")
-    template = templates.name("slew_by_load", slew_index, load_index)
-    for name, table in delay.items():
-        text.table(name, template, [slew_index, load_index], [[value * NS for value in row] for row in table])
+    text.simple("max_capacitance", number(tables.max_capacitance * PF))
+    tables.output(text, templates, "Q")
     text.close()
-    text.open("internal_power")
-    text.quoted("related_pin", "CLK")
-    template = templates.name("power_slew_by_load", slew_index, load_index)
-    for edge, table in q_energy.items():
-        text.table(f"{edge}_power", template, [slew_index, load_index], [[value * PJ for value in row] for row in table])
+
+    tables.clock(text, templates, result)
+
+    # data
+    text.open("pin", "D")
+    text.simple("direction", "input")
+    tables.data(text, templates, result, "D")
     text.close()
     text.close()
 
-    # clock
-    text.open("pin", "CLK")
+
+def bus_bits(pins, name):
+    bits = sorted((int(match[1]), pin) for pin in pins if (match := re.fullmatch(rf"{name}\[(\d+)\]", pin)))
+    return [pin for _, pin in bits]
+
+
+def bank_cell(text, templates, result):
+    cell = result.cell
+    pins = result.get("pins")
+    outputs, datas = bus_bits(pins, "Q"), bus_bits(pins, "D")
+    width = len(outputs)
+    expected = {"CLK": "input", **{f"D[{bit}]": "input" for bit in range(width)}, **{f"Q[{bit}]": "output" for bit in range(width)}}
+    if width < 2 or pins != expected:
+        raise LibertyError(f"{cell}: pins {pins} do not fit the ff_bank model, which has input CLK, bus D and bus Q of one width")
+    tables = Register(result, [(pin, (pin,)) for pin in outputs], [(pin, (pin,)) for pin in datas])
+    bus = templates.bus(width)
+    cell_head(text, result)
+    text.open("ff_bank", "IQ", "IQN", str(width))
+    text.quoted("next_state", "D")
+    text.quoted("clocked_on", "CLK")
+    text.close()
+
+    # outputs
+    text.open("bus", "Q")
+    text.simple("bus_type", bus)
+    text.simple("direction", "output")
+    text.quoted("function", "IQ")
+    text.simple("max_capacitance", number(tables.max_capacitance * PF))
+    for pin in outputs:
+        text.open("pin", pin)
+        tables.output(text, templates, pin)
+        text.close()
+    text.close()
+
+    tables.clock(text, templates, result)
+
+    # data
+    text.open("bus", "D")
+    text.simple("bus_type", bus)
+    text.simple("direction", "input")
+    for pin in datas:
+        text.open("pin", pin)
+        tables.data(text, templates, result, pin)
+        text.close()
+    text.close()
+    text.close()
+
+
+LATCH_PINS = {"D": "input", "P": "input", "PN": "input", "Q": "output"}
+
+
+def latch_cell(text, templates, result):
+    cell = result.cell
+    pins = result.get("pins")
+    if pins != LATCH_PINS:
+        raise LibertyError(f"{cell}: pins {pins} do not fit the latch model, which has input D, P and PN and output Q")
+    slews = result.axis("slew_s")
+    loads = result.axis("load_f")
+    max_capacitance = result.value("limits", "Q_max_capacitance_f")
+    axis_ends_at(result, "load_f", max_capacitance, "pF", "Q max_capacitance")
+    slew_index = [value * NS for value in slews]
+    load_index = [value * PF for value in loads]
+    enable_index = [value * NS for value in result.axis("enable_slew_s")]
+    data_index = [value * NS for value in result.axis("data_slew_s")]
+    arcs = {pin: delay_tables(result, (f"{pin.lower()}_to_q",)) for pin in ("P", "D")}
+    energy = {pin: energy_of(result, ("q_energy_j", pin)) for pin in ("P", "D")}
+    constraints = {(kind, edge): result.table((f"{kind}_s", edge), "data_slew_s", "enable_slew_s")
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    widths = {name: result.series(("min_pulse_width_s", name), "pulse_slew_s") for name in ("P_high", "PN_low")}
+    pulse_index = [value * NS for value in result.axis("pulse_slew_s")]
+
+    cell_head(text, result)
+    text.open("latch", "IQ", "IQN")
+    text.quoted("enable", "P")
+    text.quoted("data_in", "D")
+    text.close()
+
+    # output
+    text.open("pin", "Q")
+    text.simple("direction", "output")
+    text.quoted("function", "IQ")
+    text.simple("max_capacitance", number(max_capacitance * PF))
+    arc_tables(text, templates, "P", "rising_edge", "non_unate", arcs["P"], slew_index, load_index)
+    arc_tables(text, templates, "D", "combinational", "positive_unate", arcs["D"], slew_index, load_index)
+    for pin in ("P", "D"):
+        energy_tables(text, templates, pin, energy[pin], slew_index, load_index)
+    text.close()
+
+    # enable, PN switching with P
+    text.open("pin", "P")
     text.simple("direction", "input")
     text.simple("clock", "true")
-    capacitance(text, result, "CLK")
-    text.simple("max_transition", number(max_transition * NS))
-    text.open("timing")
-    text.quoted("related_pin", "CLK")
-    text.simple("timing_type", "min_pulse_width")
-    template = templates.name("clock_slew", pulse_index)
-    for name, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
-        text.table(name, template, [pulse_index], [value * NS for value in widths[level]])
+    capacitance(text, result, "P")
+    pulse_width(text, templates, "P", {"rise_constraint": widths["P_high"]}, pulse_index)
+    means = power_groups(text, templates, result, "P", slew_index)
+    mean_power(text, templates, means, slew_index)
     text.close()
-    means = power_groups(text, templates, result, "CLK", slew_index)
-    text.open("internal_power")
-    template = templates.name("power_slew", slew_index)
-    for edge in ("rise", "fall"):
-        text.table(f"{edge}_power", template, [slew_index], [value * PJ for value in means[edge]])
-    text.close()
+    text.open("pin", "PN")
+    text.simple("direction", "input")
+    text.simple("clock", "true")
+    capacitance(text, result, "PN")
+    pulse_width(text, templates, "PN", {"fall_constraint": widths["PN_low"]}, pulse_index)
     text.close()
 
     # data
     text.open("pin", "D")
     text.simple("direction", "input")
     capacitance(text, result, "D")
-    template = templates.name("data_slew_by_clock_slew", data_index, clock_index)
-    for kind in ("setup", "hold"):
-        text.open("timing")
-        text.quoted("related_pin", "CLK")
-        text.simple("timing_type", f"{kind}_rising")
-        for edge in ("rise", "fall"):
-            table = constraints[kind, edge]
-            text.table(f"{edge}_constraint", template, [data_index, clock_index],
-                       [[value * NS for value in row] for row in table])
-        text.close()
+    constraint_groups(text, templates, "P", (("setup", "setup_falling"), ("hold", "hold_falling")), constraints,
+                      data_index, enable_index)
     power_groups(text, templates, result, "D", slew_index)
     text.close()
     text.close()
 
 
-WRITERS = {"ff": ff_cell}
+GENERATOR_PINS = {"CLK": "input", "P": "output", "PN": "output"}
+
+
+def generator_cell(text, templates, result):
+    """P and PN each carry one rising_edge arc from CLK: the pulse start is P's rise and PN's fall, the end the other edge."""
+    cell = result.cell
+    pins = result.get("pins")
+    if pins != GENERATOR_PINS:
+        raise LibertyError(f"{cell}: pins {pins} do not fit the generator model, which has input CLK and outputs P and PN")
+    slews = result.axis("slew_s")
+    max_transition = result.value("limits", "CLK_max_transition_s")
+    axis_ends_at(result, "slew_s", max_transition, "ns", "CLK max_transition")
+    slew_index = [value * NS for value in slews]
+    nets = {}
+    for pin in ("P", "PN"):
+        maximum = result.value("limits", f"{pin}_max_capacitance_f")
+        loads = axis_ends_at(result, f"{pin}_load_f", maximum, "pF", f"{pin} max_capacitance")
+        tables = {name: result.table(("pulse", pin, name), "slew_s", f"{pin}_load_f")
+                  for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        nets[pin] = (maximum, [value * PF for value in loads], tables)
+    pulse = result.table(("pulse_energy_j",), "slew_s", "P_load_f")
+    release = result.series(("release_energy_j",), "slew_s")
+
+    cell_head(text, result)
+    for pin in ("P", "PN"):
+        maximum, load_index, tables = nets[pin]
+        text.open("pin", pin)
+        text.simple("direction", "output")
+        text.simple("max_capacitance", number(maximum * PF))
+        arc_tables(text, templates, "CLK", "rising_edge", "non_unate", tables, slew_index, load_index)
+        if pin == "P":
+            text.open("internal_power")
+            text.quoted("related_pin", "CLK")
+            template = templates.name("power_slew_by_load", slew_index, load_index)
+            text.table("rise_power", template, [slew_index, load_index], scaled(pulse, PJ))
+            text.close()
+        text.close()
+
+    text.open("pin", "CLK")
+    text.simple("direction", "input")
+    text.simple("clock", "true")
+    capacitance(text, result, "CLK")
+    text.simple("max_transition", number(max_transition * NS))
+    text.open("internal_power")
+    text.table("fall_power", templates.name("power_slew", slew_index), [slew_index], [value * PJ for value in release])
+    text.close()
+    text.close()
+    text.close()
+
+
+WRITERS = {"ff": ff_cell, "ff_bank": bank_cell, "latch": latch_cell, "generator": generator_cell}
 MODELS = ("ff", "ff_bank", "latch", "generator")
 
 

@@ -3,6 +3,7 @@ import re
 from . import spice
 
 BENCH = spice.ROOT / "benches" / "pulse_write.sp"
+BENCHES = {"ff": BENCH, "ff_bank": spice.ROOT / "benches" / "pulse_write_bank.sp"}
 LIMIT = 0.1
 
 

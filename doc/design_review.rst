@@ -66,14 +66,14 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The CI stage table left out the study, the routed block and the fault builds.
      - moderate
      - The stage table totals 51 min on 2 cores. Fault builds redo layout and extraction only, and the block runs beside the characterisation on the committed Liberty.
-     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout only. The fault shared_pulse_chain is pending with its cell, ``library:fault:shared_pulse_chain``, and so are the study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``.
+     - .ci/run prints the time of the install, views, characterisation, pytest and signoff stages. The fault builds of short_pulse_chain and open_keeper redo the layout only. The build of shared_pulse_chain does the same for CSP3L_PG_X1. The study, ``library:study:comparison``, and the routed block, ``ppl_sg13g2:routed``, are pending.
    * - F10
      - The gap between the device rows holds only one Metal1 wire, so P and PN cannot cross the latches of a bank on Metal1.
      - serious
      - P and PN run on two horizontal Metal2 lines, which are obstructions in the LEF.
      - CP3L_X1 needs Metal2 as well. Vertical Metal2 straps join the PMOS and NMOS drains of its inner nodes, and horizontal Metal2 over the PMOS row joins the parallel pull-ups of each write stack, so that the five Metal1 tracks in the channel between the rows can pass under them. Every Metal2 shape is an obstruction in its LEF, and the cell passes the kit's DRC and the abutment, LVS (44 devices), extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``.
 
-       The P and PN lines of the bank are pending, ``ppl_sg13g2:drc:CSP3L*``, ``ppl_sg13g2:lef:CSP3L*`` and ``ppl_sg13g2:routed``.
+       CSP3L_B4_X1 runs P and PN across its four latches and its generator on two horizontal Metal2 lines, PN from y = 0.105 um to 0.305 um and P from 3.465 um to 3.665 um, and the latch and the generator keep all other Metal2 between 0.515 um and 3.255 um. tests/test_layout.py draws each part's stubs and lines and checks M2.b to every other Metal2 shape, with a shape 5 nm closer failing. The bank passes the kit's DRC, the abutment, LVS, extraction, LEF and originality checks of ``signoff run signoff/ppl_sg13g2.toml``, and both lines are obstructions in its LEF. Routing over the bank is pending on the routed block, ``ppl_sg13g2:routed``.
    * - F11
      - A rule that a pin must cover a track crossing is no property of a cell, because the tracks fall on another phase at every site and row.
      - minor
@@ -83,7 +83,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - OpenSTA uses the CLK to P and PN arcs of the shared generator, but signoff never simulates them again.
      - moderate
      - A project test compares the pulse start and end from those arcs with an ngspice run at one grid point at tt and ss.
-     - Generator arc test, pending, ``library:check:generator_arcs``.
+     - tests/test_generator_arcs.py reads the start and end of P and PN from the CLK arcs of CSP3L_PG_X1 in the built Liberty, at 0.0966 ns and the last load of each net, and simulates the extracted generator at that point at tt and ss. Each of the eight times must agree within 5 % or 2 ps, which a swapped edge or pin misses by more than 100 ps.
 
 .. list-table:: Findings of the second review
    :header-rows: 1
@@ -103,17 +103,17 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - Hold judged by a missing Q edge misses a second write inside the window. benches/window_hold.sp at ss showed D falling 250 ps after CLK in a write cycle undoing the write, and D rising 200 ps after CLK in a cycle without a write setting Q, on the schematic and on the extracted netlist, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_cp3l_x1 --corner ss --samples 0`` with and without ``--schematic``.
      - serious
      - Hold is judged by the value of Q after the window has closed, at the lightest load, in cycles with and without a write, and the Liberty takes the larger.
-     - The characteriser's hold search. The Liberty of CP3L_X1 gives a hold of 524 ps at tt and 989 ps at ss for a rising D at the fastest slews, from ``python -m characterise build``, and the ``arcs`` check passes its hold at tt and ss.
+     - The characteriser's hold search. The Liberty of CP3L_X1 gives a hold of 523 ps at tt and 986 ps at ss for a rising D at the fastest slews, from ``python -m characterise build``, and the ``arcs`` check passes its hold at tt and ss. For CSP3L_B4_X1 the cycle without a write sets the hold of D falling, 565 ps at tt, which the ``arcs`` check tries only in a cycle with a write and calls too long. That item is listed as a fault of the sign-off, ``ppl_sg13g2:arcs:CSP3L_B4_X1/*/hold/CLK-D*/fall``.
    * - F15
      - P and PN have no wire limit, so a router or a clock buffer can skew the two pulses until a latch cannot write 0 while STA reports nothing.
      - serious
      - A wire load of 0.010 pF on each of P and PN, max_capacitance on both generator pins, min_pulse_width on PN, the shared fanout bench in all four combinations of 0 and 12.5 fF, and no clock tree or resizing on P and PN in the block.
-     - The locked row ``shared_fanout_csp3l_pg_x1`` with p_wire and pn_wire. Pending with the cells, ``ppl_sg13g2:spec:shared_fanout_csp3l_pg_x1`` and ``library:check:pulse_wiring``.
+     - The locked row ``shared_fanout_csp3l_pg_x1`` with p_wire and pn_wire passes at tt and ss in ``signoff run signoff/ppl_sg13g2.toml``, with a worst ``q_error`` of 0.00044 VDD. The Liberty of CSP3L_PG_X1 gives max_capacitance on P and PN as four latch pins plus 0.010 pF, and that of CSP3L_X1 a min_pulse_width on P high and PN low. The fault shared_pulse_chain fails the row in the ``faults`` check. Keeping P and PN out of clock tree synthesis and resizing is pending on the routed block, ``ppl_sg13g2:routed``.
    * - F16
      - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 of the first floorplan gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
      - serious
      - Locked rows for D-Q and energy at activity 0, 0.5 and 1, at most 1 against sg13g2_dfrbp_1 at tt and ss, for CP3L_X1 and per bit for CSP3L_B4_X1. The clk-Q row stays the project's own.
-     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. Every CP3L_X1 row passes at tt and ss, as under F20. The CSP3L_B4_X1 rows are pending with the cell.
+     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. Every CP3L_X1 row passes at tt and ss, as under F20. The CSP3L_B4_X1 rows on benches/versus_dfrbp_bank.sp pass at tt and ss, with worst ratios of 0.496 for D-Q and 0.916, 0.895 and 0.863 for energy at activity 0, 0.5 and 1.
    * - F17
      - Energy from ideal CLK and D sources cancels, since a source takes back on one edge the charge that it gave on the other.
      - moderate
@@ -138,7 +138,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A CSP3L latch is timed against P while its fall path follows PN, so a skew of P and PN moves the real setup and hold past the Liberty's.
      - serious
      - Latch setup and hold are searched with PN shifted both ways by the largest P to PN skew of the generator's arcs between 0 and 12.5 fF, and the Liberty takes the worst.
-     - Pending with CSP3L_X1 and CSP3L_PG_X1, ``library:check:latch_pn_skew``.
+     - The characteriser measures the generator's skew, PN rising less P falling, with the pins of four latches and none or 12.5 fF of wire on each net, and searches the latch's setup and hold with PN shifted to the least and the greatest skew and to none, as doc/characterisation.rst describes. The skew is larger than this finding assumed, 117 to 191 ps at tt and 196 to 318 ps at ss, because P is an inverter on PN. The ``arcs`` check drives PN as the exact complement of P and calls the setup of D falling too long, which is listed as a fault of the sign-off, ``ppl_sg13g2:arcs:CSP3L_X1/*/setup/P-D/fall``. The shared fanout bench with D at the Liberty setup and hold is pending, ``library:check:latch_pn_skew``.
    * - F20
      - The locked D-Q and energy rows fail on the extracted CP3L_X1, and no core cell starts until every central row passes.
      - serious

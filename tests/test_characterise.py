@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from characterise import budget, cells, groups, search, spice, write_check
+from characterise import budget, cells, deck, generator, groups, latch, search, spice, write_check
 from characterise.search import BRACKET, MOVES, STEPS, Search
 
 CASES = Path(__file__).parent / "cases"
@@ -174,6 +174,13 @@ def test_budget_judges_every_cell_in_either_order():
             budget.check(order)
 
 
+@pytest.mark.parametrize("kind, limit", [("ff_bank", 277), ("latch", 254), ("generator", 59)])
+def test_budget_of_each_kind(kind, limit):
+    budget.check([result(limit, kind)])
+    with pytest.raises(spice.CharacteriseError, match=f"{limit + 1} trials, past its budget of {limit}"):
+        budget.check([result(limit + 1, kind)])
+
+
 def test_budget_of_an_unknown_kind_fails():
     with pytest.raises(spice.CharacteriseError, match="no 'nokind'"):
         budget.check([result(10, kind="nokind")])
@@ -237,3 +244,216 @@ def test_clock_energy_grows_by_cv2_on_the_edge_that_charges(tmp_path):
     for plain_group, loaded_group in zip(plain["CLK"], loaded["CLK"]):
         assert loaded_group["fall"][0] - plain_group["fall"][0] == pytest.approx(known * vdd ** 2, rel=0.1)
         assert abs(loaded_group["rise"][0] - plain_group["rise"][0]) < 0.1 * known * vdd ** 2
+
+
+# deck fixture
+
+def register_trial():
+    return deck.Trial({"clk": [(0.0, 0.0)], "d": [(0.0, 0.0)]}, {"q": 1e-15}, 1e-9)
+
+
+def test_register_fixture_lines():
+    cell = cells.CELLS["CP3L_X1"]
+    fixture = deck.fixture(cell.name, cell.ports, cell.directions)
+    assert fixture.lines(register_trial()) == ["vclk clk 0 pwl(0 0)", "vd d 0 pwl(0 0)", "xdut q clk d vdd 0 CP3L_X1",
+                                               "cload q 0 1e-15"]
+    assert fixture.alters(register_trial()) == ["alter @vclk[pwl] = [ 0 0 ]", "alter @vd[pwl] = [ 0 0 ]", "alter cload = 1e-15"]
+
+
+def test_bank_fixture_names_each_bit():
+    cell = cells.CELLS["CSP3L_B4_X1"]
+    fixture = deck.fixture(cell.name, cell.ports, cell.directions)
+    assert fixture.inputs == ("clk", "d0", "d1", "d2", "d3")
+    assert fixture.outputs == ("q0", "q1", "q2", "q3")
+    trial = deck.Trial({name: [(0.0, 0.0)] for name in fixture.inputs}, {name: 1e-15 for name in fixture.outputs}, 1e-9)
+    assert "xdut q0 q1 q2 q3 clk d0 d1 d2 d3 vdd 0 CSP3L_B4_X1" in fixture.lines(trial)
+    assert "cload_q3 q3 0 1e-15" in fixture.lines(trial)
+
+
+def test_trial_without_a_driven_node_fails():
+    cell = cells.CELLS["CP3L_X1"]
+    fixture = deck.fixture(cell.name, cell.ports, cell.directions)
+    trial = register_trial()
+    del trial.waves["d"]
+    with pytest.raises(spice.CharacteriseError, match="drives d wrongly"):
+        deck.text(fixture, "cell.spice", spice.corners()["tt"], [trial], "title")
+
+
+def test_trial_with_a_foreign_node_fails():
+    cell = cells.CELLS["CP3L_X1"]
+    fixture = deck.fixture(cell.name, cell.ports, cell.directions)
+    trial = register_trial()
+    trial.waves["p"] = [(0.0, 0.0)]
+    with pytest.raises(spice.CharacteriseError, match="p not a node of its fixture"):
+        deck.text(fixture, "cell.spice", spice.corners()["tt"], [trial], "title")
+
+
+# latch and generator
+
+def test_enable_drives_p_and_pn_as_complements_with_one_slew():
+    corner = spice.corners()["ss"]
+    waves = latch.enable(corner, groups.SLEWS[3], (latch.EDGE_A, latch.EDGE_B), (latch.OPEN, None))
+    assert [time for time, _ in waves["p"]] == [time for time, _ in waves["pn"]]
+    assert all(p + pn == pytest.approx(corner.vdd) for (_, p), (_, pn) in zip(waves["p"], waves["pn"]))
+    assert waves["p"][-1][1] == corner.vdd
+
+
+@pytest.mark.parametrize("skew", [-150 * PS, 150 * PS])
+def test_enable_skews_pn_of_one_pulse(skew):
+    corner = spice.corners()["tt"]
+    plain = latch.enable(corner, groups.SLEWS[0], (latch.EDGE_A, latch.EDGE_B), (latch.OPEN, latch.CONSTRAINT_HIGH))
+    skewed = latch.enable(corner, groups.SLEWS[0], (latch.EDGE_A, latch.EDGE_B), (latch.OPEN, latch.CONSTRAINT_HIGH), (0.0, skew))
+    assert skewed["p"] == plain["p"]
+    assert skewed["pn"][:5] == plain["pn"][:5]
+    assert [time - shift for (time, _), (shift, _) in zip(skewed["pn"][5:], plain["pn"][5:])] == pytest.approx([skew] * 4)
+
+
+@pytest.mark.parametrize("drive, latches", [("X1", 4), ("X2", 8)])
+def test_generator_limit_is_the_fanout_and_the_wire(drive, latches):
+    assert generator.limit(2.0e-15, drive) == pytest.approx(latches * 2.0e-15 + 10e-15)
+
+
+def test_generator_load_axis_ends_at_its_limit():
+    axis = generator.load_axis(18.2e-15)
+    assert axis[-1] == pytest.approx(18.2e-15)
+    assert all(later > earlier for earlier, later in zip(axis, axis[1:]))
+
+
+# bits of a bank searched together
+
+class Boundaries(groups.Cell):
+    """A bank whose trials are judged by a setup and hold boundary per bit in place of ngspice."""
+
+    def __init__(self, boundaries):
+        super().__init__(cells.CELLS["CSP3L_B4_X1"], spice.corners()["tt"], Path("unused"), None, netlist=Path("unused.spice"))
+        self.boundaries = boundaries
+
+    def constraint_trial(self, clock_slew, data_slew, kind, edge, offsets, race="write"):
+        trial = super().constraint_trial(clock_slew, data_slew, kind, edge, offsets, race)
+        trial.kind = kind
+        return trial
+
+    def run_split(self, group, trials, parts):
+        self.trials += len(trials)
+        return [self.value(trial) for trial in trials]
+
+    def value(self, trial):
+        value = {"window_end": groups.EDGE_B + 300 * PS} if trial.kind == "window" else {}
+        for bit, (_, _, _, _, tag) in enumerate(self.bits):
+            setup, hold = self.boundaries[bit]
+            passed = {"setup": groups.EDGE_B - trial.d_times[bit] >= setup, "hold": trial.d_times[bit] - groups.EDGE_B >= hold}
+            bit_value = trial.final if passed.get(trial.kind, True) else 1 - trial.final
+            value[f"q_end{tag}"] = self.corner.vdd * bit_value
+            if f"q_far{tag}" in trial.names():
+                value[f"q_far{tag}"] = value[f"q_end{tag}"]
+            elif bit_value == trial.final:
+                value[f"q_time{tag}"] = groups.EDGE_B + 100 * PS
+        return value
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_bank_bits_find_their_own_boundaries(order):
+    boundaries = [[(40 * PS, 200 * PS), (55 * PS, 230 * PS), (25 * PS, 170 * PS), (70 * PS, 260 * PS)][bit] for bit in order]
+    work = Boundaries(boundaries)
+    clkq = {name: [[100 * PS] * len(groups.LOADS) for _ in groups.SLEWS] for name in ("cell_rise", "cell_fall")}
+    tables, _, _ = work.constraints([(clkq, None)] * 4)
+    # within a step of the bracket after three moves, and each bit nearer its own boundary than any other bit's
+    for bit, (setup, hold) in enumerate(boundaries):
+        for edge in ("rise", "fall"):
+            for row in tables[bit]["setup"][edge]:
+                assert all(setup <= value <= setup + BRACKET / 2 ** (STEPS - 3) for value in row)
+            for row in tables[bit]["hold"][edge]:
+                assert all(hold <= value <= hold + BRACKET / 2 ** (STEPS - 3) for value in row)
+    # the bank costs the trials of one register: 12 references, 16 searches of up to 8 and a hold after a write per hold
+    assert work.trials <= 12 + 16 * 8 + 8
+
+
+# inner nodes for the leakage states
+
+HIERARCHY = """.subckt BANK Q0 Q1 CLK D0 D1 VDD VSS
+Xbit0 Q0 D0 P PN VDD VSS LATCH
+Xbit1 Q1 D1 P PN VDD VSS LATCH
+Xpulse P PN CLK VDD VSS GEN
+.ends
+.subckt LATCH Q D P PN VDD VSS
+XN1 qb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP1 qb Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+C1 qb VSS 1f
+.ends
+.subckt GEN P PN CLK VDD VSS
+XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN2 PN clk_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XN3 P PN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends
+"""
+
+
+def test_inner_nodes_of_a_flat_cell():
+    assert groups.subcircuit_nodes(HIERARCHY, "LATCH") == {"qb"}
+
+
+def test_inner_nodes_of_placed_subcircuits_carry_the_instance():
+    assert groups.subcircuit_nodes(HIERARCHY, "BANK") == {"P", "PN", "xbit0.qb", "xbit1.qb", "xpulse.clk_n"}
+
+
+def test_inner_nodes_of_a_missing_subcircuit_fail():
+    with pytest.raises(spice.CharacteriseError, match="no subcircuit NOCELL"):
+        groups.subcircuit_nodes(HIERARCHY, "NOCELL")
+
+
+# the latch and the generator share their figures in one build
+
+@pytest.mark.parametrize("chosen", [["CSP3L_PG_X1"], ["CSP3L_X1"], ["CP3L_X1", "CSP3L_X1"]])
+def test_latch_and_generator_are_built_together(tmp_path, monkeypatch, chosen):
+    from characterise import __main__ as command
+    monkeypatch.setattr("sys.argv", ["characterise", "build", *chosen, "--out", str(tmp_path)])
+    with pytest.raises(spice.CharacteriseError, match="are built together"):
+        command.main()
+
+
+def test_fanout_is_the_mean_of_rise_and_fall():
+    from characterise import __main__ as command
+    measured = {"P": {"rise": 3.0e-15, "fall": 3.4e-15}, "PN": {"rise": 3.5e-15, "fall": 3.3e-15}, "D": {"rise": 9e-15, "fall": 9e-15}}
+    assert command.fanout(measured) == {"P": pytest.approx(3.2e-15), "PN": pytest.approx(3.4e-15)}
+
+
+def test_a_failed_latch_stops_the_waiting_generator(tmp_path, monkeypatch):
+    from concurrent.futures import Future
+
+    from characterise import __main__ as command
+
+    def broken(*arguments, **keywords):
+        raise spice.CharacteriseError("latch deck failed")
+
+    monkeypatch.setattr(latch, "characterise", broken)
+    corner = spice.corners()["tt"]
+    shared = {name: {"tt": Future()} for name in ("pins", "skew")}
+    with pytest.raises(spice.CharacteriseError, match="latch deck failed"):
+        command.start(cells.CELLS["CSP3L_X1"], corner, tmp_path, None, shared)
+    with pytest.raises(spice.CharacteriseError, match="latch deck failed"):
+        shared["pins"]["tt"].result(timeout=1)
+
+
+class Skews(generator.Generator):
+    """The generator with its skew trials answered from a list in place of ngspice."""
+
+    def __init__(self, skews):
+        super().__init__(cells.CELLS["CSP3L_PG_X1"], spice.corners()["tt"], Path("unused"), None, netlist=Path("unused.spice"))
+        self.skews = skews
+
+    def run_split(self, group, trials, parts):
+        self.loads = [trial.loads for trial in trials]
+        return [{"p_end_50": 4.0e-9, "pn_end_50": 4.0e-9 + skew} for skew in self.skews]
+
+
+@pytest.mark.parametrize("skews", [[-140, -180, -200, -240, -141, -178, -199, -238],
+                                   [-238, -199, -178, -141, -240, -200, -180, -140]])
+def test_skew_takes_the_least_and_greatest_in_either_order(skews):
+    work = Skews([value * PS for value in skews])
+    found = work.skew({"P": 3.3e-15, "PN": 3.4e-15})
+    assert found["least"] == pytest.approx(-240 * PS)
+    assert found["greatest"] == pytest.approx(-140 * PS)
+    assert len(found["cases"]) == 8
+    # four latches on each net, with none or the bench's wire
+    assert {round(loads["p"] * 1e15, 2) for loads in work.loads} == {13.2, 25.7}
+    assert {round(loads["pn"] * 1e15, 2) for loads in work.loads} == {13.6, 26.1}

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
+import cell_results
 from characterise import liberty
 from characterise.liberty import LibertyError
 
@@ -220,7 +221,9 @@ REJECTED = {
     "infinite_leakage": (assign(["leakage_w", "CLK&D&Q"], math.inf), "leakage_w.CLK&D&Q is inf"),
     "text_value": (assign(["hold_s", "fall", 0, 1], "0.27n"), r"hold_s.fall\[0\]\[1\] is '0.27n', not a number"),
     "unknown_kind": (assign(["kind"], "mux"), "unknown cell kind 'mux'"),
-    "unwritten_kind": (assign(["kind"], "latch"), "no latch model yet"),
+    "ff_pins_as_latch": (assign(["kind"], "latch"), "do not fit the latch model"),
+    "ff_pins_as_bank": (assign(["kind"], "ff_bank"), "do not fit the ff_bank model"),
+    "ff_pins_as_generator": (assign(["kind"], "generator"), "do not fit the generator model"),
     "other_pins": (assign(["pins", "QN"], "output"), "do not fit the ff model"),
     "when_unknown_pin": (assign(["input_energy_j", "CLK", 0, "when"], "!D&!X"), "names X, not a pin"),
     "when_garbled": (assign(["input_energy_j", "CLK", 0, "when"], "!D &"), "no product of pins"),
@@ -253,3 +256,192 @@ def test_rejected_twice():
     result = case()
     with pytest.raises(LibertyError, match="CP3L_X1 is given twice"):
         liberty.library([result, copy.deepcopy(result)], result["corner"])
+
+
+# latch, generator and bank
+
+def library_of(folder, *results):
+    corner = results[0]["corner"]
+    return liberty.write(list(results), corner, folder / f"{LIBRARY}.lib")
+
+
+def every_cell(folder):
+    return library_of(folder, case(), cell_results.latch(), cell_results.generator(), cell_results.bank())
+
+
+def test_opensta_reads_every_model(tmp_path):
+    path = every_cell(tmp_path)
+    script = tmp_path / "read.tcl"
+    cells = ("CP3L_X1", "CSP3L_X1", "CSP3L_PG_X1", "CSP3L_B4_X1")
+    script.write_text(f"read_liberty {path}\n" + "".join(f"report_lib_cell {LIBRARY}/{cell}\n" for cell in cells))
+    status, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert status == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "Latch En to Q" in output and "Latch D to Q" in output, output
+    assert output.count("Reg Clk to Q") == 1 + 2 + 4, output
+
+
+def test_yosys_reads_every_model(tmp_path):
+    path = every_cell(tmp_path)
+    status, output = run(["yosys", "-p", f"read_liberty -lib {path}"], tmp_path)
+    assert status == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+def test_register_output_unchanged_beside_new_models(tmp_path):
+    alone = liberty.library([case()], case()["corner"])
+    together = every_cell(tmp_path).read_text()
+    cell = alone[alone.index("  cell (CP3L_X1)"):alone.rindex("}")]
+    assert cell in together
+
+
+def test_latch_group_and_pins(tmp_path):
+    cell = liberty.read(library_of(tmp_path, cell_results.latch())).one("cell", "CSP3L_X1")
+    group = cell.one("latch")
+    assert group.arguments == ["IQ", "IQN"]
+    assert group.attributes == {"enable": "P", "data_in": "D"}
+    assert pin(cell, "Q").attribute("function") == "IQ"
+    assert pin(cell, "P").attribute("clock") == "true"
+    assert pin(cell, "Q").timing("P", "rising_edge").attributes["timing_sense"] == "non_unate"
+    assert pin(cell, "Q").timing("D", "combinational").attributes["timing_sense"] == "positive_unate"
+    assert cell.attribute("cell_footprint") == "csp3l"
+
+
+def test_latch_values(tmp_path):
+    result = cell_results.latch()
+    cell = liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_X1")
+    q = pin(cell, "Q")
+    assert q.timing("P", "rising_edge").table("cell_rise").values[0][0] == pytest.approx(result["p_to_q"]["cell_rise"][0][0] * 1e9)
+    assert q.timing("D", "combinational").table("cell_fall").values[6][6] == pytest.approx(result["d_to_q"]["cell_fall"][6][6] * 1e9)
+    d = pin(cell, "D")
+    assert d.timing("P", "setup_falling").table("fall_constraint").values == [[0.07, 0.148], [0.144, 0.202]]
+    assert d.timing("P", "hold_falling").table("rise_constraint").values == [[-0.044, -0.112], [-0.114, -0.156]]
+    high = pin(cell, "P").timing("P", "min_pulse_width")
+    assert high.table("rise_constraint").values == [0.074]
+    assert not high.find("fall_constraint")
+    low = pin(cell, "PN").timing("PN", "min_pulse_width")
+    assert low.table("fall_constraint").values == [0.074]
+    assert not low.find("rise_constraint")
+    assert pin(cell, "PN").attribute("capacitance") == "0.002045"
+    assert len(cell.find("leakage_power")) == 6
+
+
+def test_generator_edges_read_back(tmp_path):
+    result = cell_results.generator()
+    cell = liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_PG_X1")
+    assert not cell.find("ff") and not cell.find("latch")
+    for name, start, end in (("P", "cell_rise", "cell_fall"), ("PN", "cell_fall", "cell_rise")):
+        arc = pin(cell, name).timing("CLK", "rising_edge")
+        assert arc.table(start).values[0][0] == pytest.approx(result["pulse"][name][start][0][0] * 1e9)
+        assert arc.table(end).values[0][0] == pytest.approx(result["pulse"][name][end][0][0] * 1e9)
+        assert arc.table(end).values[0][0] > arc.table(start).values[0][0]
+
+
+def test_generator_limits(tmp_path):
+    result = cell_results.generator()
+    cell = liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_PG_X1")
+    assert pin(cell, "P").attribute("max_capacitance") == "0.01822"
+    assert pin(cell, "PN").attribute("max_capacitance") == "0.018176"
+    assert pin(cell, "CLK").attribute("max_transition") == "0.3"
+    loads = pin(cell, "PN").timing("CLK", "rising_edge").table("cell_rise").indexes[1]
+    assert loads[-1] == 0.018176
+    assert pin(cell, "CLK").attribute("clock") == "true"
+
+
+def test_generator_power(tmp_path):
+    cell = liberty.read(library_of(tmp_path, cell_results.generator())).one("cell", "CSP3L_PG_X1")
+    pulse = pin(cell, "P").one("internal_power")
+    assert pulse.table("rise_power").values[0][0] == pytest.approx(0.016, rel=1e-2)
+    assert not pulse.find("fall_power")
+    assert not pin(cell, "PN").find("internal_power")
+    release = pin(cell, "CLK").one("internal_power")
+    assert release.table("fall_power").values == [0.008] * 7
+    assert {group.attributes["when"] for group in cell.find("leakage_power")} == {"CLK", "!CLK"}
+
+
+def test_bank_bus_and_bits(tmp_path):
+    result = cell_results.bank()
+    top = liberty.read(library_of(tmp_path, result))
+    bus = top.one("type", "bus4")
+    assert bus.attributes == {"base_type": "array", "data_type": "bit", "bit_width": "4", "bit_from": "3", "bit_to": "0",
+                              "downto": "true"}
+    cell = top.one("cell", "CSP3L_B4_X1")
+    assert cell.one("ff_bank").arguments == ["IQ", "IQN", "4"]
+    assert cell.one("ff_bank").attributes == {"next_state": "D", "clocked_on": "CLK"}
+    outputs, datas = cell.one("bus", "Q"), cell.one("bus", "D")
+    assert outputs.attributes == {"bus_type": "bus4", "direction": "output", "function": "IQ", "max_capacitance": "0.04"}
+    assert [group.arguments for group in outputs.find("pin")] == [[f"Q[{bit}]"] for bit in range(4)]
+    for bit in range(4):
+        delay = outputs.one("pin", f"Q[{bit}]").timing("CLK", "rising_edge").table("cell_rise")
+        assert delay.values[0][0] == pytest.approx(result["clk_to_q"][f"Q[{bit}]"]["cell_rise"][0][0] * 1e9)
+        setup = datas.one("pin", f"D[{bit}]").timing("CLK", "setup_rising").table("rise_constraint")
+        assert setup.values[0][0] == pytest.approx(result["setup_s"][f"D[{bit}]"]["rise"][0][0] * 1e9)
+    first = outputs.one("pin", "Q[0]").timing("CLK", "rising_edge").table("cell_rise").values[0][0]
+    last = outputs.one("pin", "Q[3]").timing("CLK", "rising_edge").table("cell_rise").values[0][0]
+    assert last - first == pytest.approx(0.003)
+
+
+def test_bank_when_names_bits(tmp_path):
+    cell = liberty.read(library_of(tmp_path, cell_results.bank())).one("cell", "CSP3L_B4_X1")
+    whens = [group.attributes["when"] for group in cell.one("bus", "D").one("pin", "D[2]").find("internal_power")]
+    assert whens == ["!CLK&!Q[2]", "!CLK&Q[2]"]
+    states = [group.attributes["when"] for group in cell.find("leakage_power")]
+    assert "CLK&!D[0]&!Q[0]&!D[1]&!Q[1]&!D[2]&!Q[2]&!D[3]&!Q[3]" in states
+
+
+def nested(keys, change):
+    def apply(result):
+        node = result
+        for key in keys[:-1]:
+            node = node[key]
+        change(node, keys[-1])
+    return apply
+
+
+def put(value):
+    return lambda node, key: node.__setitem__(key, value)
+
+
+def drop(node, key):
+    del node[key]
+
+
+def pop(node, key):
+    node[key].pop()
+
+
+MODEL_REJECTED = {
+    "latch_missing_arc": (cell_results.latch, nested(["d_to_q", "cell_rise"], drop), "no d_to_q.cell_rise"),
+    "latch_missing_width": (cell_results.latch, nested(["min_pulse_width_s", "PN_low"], drop), "no min_pulse_width_s.PN_low"),
+    "latch_short_hold": (cell_results.latch, nested(["hold_s", "fall"], pop), "hold_s.fall has 1 rows, the data_slew_s axis 2"),
+    "latch_garbled_setup": (cell_results.latch, nested(["setup_s", "rise", 0, 1], put("48p")), r"setup_s.rise\[0\]\[1\] is '48p'"),
+    "latch_load_past_limit": (cell_results.latch, nested(["axes", "load_f", 6], put(4.1e-14)), "load axis ends at 0.041 pF"),
+    "latch_other_pins": (cell_results.latch, nested(["pins", "PN"], drop), "do not fit the latch model"),
+    "latch_when_unknown_pin": (cell_results.latch, nested(["input_energy_j", "P", 0, "when"], put("!D&!CLK")), "names CLK, not a pin"),
+    "generator_missing_end": (cell_results.generator, nested(["pulse", "PN", "cell_rise"], drop), "no pulse.PN.cell_rise"),
+    "generator_load_past_limit": (cell_results.generator, nested(["axes", "P_load_f", 6], put(1.83e-14)),
+                                  "load axis ends at 0.0183 pF, not at the P max_capacitance of 0.01822 pF"),
+    "generator_limit_past_load": (cell_results.generator, nested(["limits", "PN_max_capacitance_f"], put(1.83e-14)),
+                                  "not at the PN max_capacitance of 0.0183 pF"),
+    "generator_slew_past_limit": (cell_results.generator, nested(["axes", "slew_s", 6], put(3.01e-10)), "slew axis ends at 0.301 ns"),
+    "generator_missing_limit": (cell_results.generator, nested(["limits", "P_max_capacitance_f"], drop), "no limits.P_max_capacitance_f"),
+    "generator_short_release": (cell_results.generator, nested(["release_energy_j"], pop), "release_energy_j has 6 values"),
+    "generator_nan_pulse": (cell_results.generator, nested(["pulse_energy_j", 3, 3], put(math.nan)), r"pulse_energy_j\[3\]\[3\] is nan"),
+    "bank_missing_bit": (cell_results.bank, nested(["clk_to_q", "Q[3]"], drop), r"no clk_to_q.Q\[3\]"),
+    "bank_missing_hold_bit": (cell_results.bank, nested(["hold_s", "D[1]"], drop), r"no hold_s.D\[1\]"),
+    "bank_short_setup": (cell_results.bank, nested(["setup_s", "D[2]", "fall"], pop), r"setup_s.D\[2\].fall has 1 rows"),
+    "bank_missing_pin": (cell_results.bank, nested(["pins", "D[3]"], drop), "do not fit the ff_bank model"),
+    "bank_when_unknown_bit": (cell_results.bank, nested(["input_energy_j", "D[0]", 0, "when"], put("!CLK&!Q[4]")),
+                              r"names Q\[4\], not a pin"),
+    "bank_when_garbled": (cell_results.bank, nested(["input_energy_j", "D[0]", 0, "when"], put("!CLK&!Q[0")), "no product of pins"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MODEL_REJECTED))
+def test_model_rejected(name):
+    make, change, message = MODEL_REJECTED[name]
+    result = make()
+    corner = copy.deepcopy(result["corner"])
+    change(result)
+    with pytest.raises(LibertyError, match=message):
+        liberty.library([result], corner)

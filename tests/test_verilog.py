@@ -1,3 +1,4 @@
+import copy
 import re
 import shutil
 import subprocess
@@ -7,7 +8,8 @@ import pytest
 
 from characterise import liberty, verilog
 from characterise.liberty import LibertyError
-from test_liberty import LIBRARY, case, write
+import cell_results
+from test_liberty import LIBRARY, case, library_of, write
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = CASES / "late_data_bench.v"
@@ -136,7 +138,7 @@ def test_unclosed_group(tmp_path):
 @pytest.mark.parametrize("opening, inner, message", [
     ("cell_fall (", None, "has no cell_fall"),
     ("timing () {", "timing_type : hold_rising;", "no hold_rising timing groups related to CLK"),
-    ("ff (IQ, IQN) {", None, "has no ff group"),
+    ("ff (IQ, IQN) {", None, "has no ff, ff_bank or latch group and is no pulse generator"),
 ])
 def test_missing_group(tmp_path, opening, inner, message):
     path = without_group(write(tmp_path), opening, inner)
@@ -199,3 +201,154 @@ def test_data_inside_negative_setup(tmp_path, model):
     assert timing.setup < 0
     changes = simulate(tmp_path, model, CLOCK_TIME - timing.setup / 2)
     assert changes[-1][0] == "1", f"Q stayed {changes[-1][0]} with D {-timing.setup / 2:.3g} ns after CLK"
+
+
+# latch, bank and generator models
+
+def run_bench(folder, model, bench, parameters):
+    """The lines that a bench in tests/cases prints, with the model under test."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    program = folder / f"{bench}.vvp"
+    options = [f"-P{bench}.{name}={value}" for name, value in parameters.items()]
+    compiled = subprocess.run(["iverilog", "-gspecify", *options, "-o", str(program), str(model), str(CASES / f"{bench}.v")],
+                              capture_output=True, text=True, timeout=60)
+    if compiled.returncode != 0:
+        pytest.fail(f"iverilog failed: {compiled.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    if ran.returncode != 0:
+        pytest.fail(f"vvp failed: {ran.stdout}{ran.stderr}")
+    return [(name, value, float(time)) for name, value, time in re.findall(r"^(\w+) (\S+) (\S+)$", ran.stdout, re.M)]
+
+
+def model_of(folder, result):
+    path = library_of(folder, result)
+    written = verilog.write(path, folder / "verilog")
+    return path, {model.stem: model for model in written}
+
+
+def test_latch_model(tmp_path):
+    path, models = model_of(tmp_path, cell_results.latch())
+    text = models["CSP3L_X1"].read_text()
+    assert "module CSP3L_X1 (Q, D, P, PN);" in text
+    assert "$setuphold(negedge P, D, 0.202, -0.044, notifier, , , delayed_P, delayed_D);" in text
+    assert "$width(posedge P, 0.074, 0, notifier);" in text
+    timing = verilog.latch_timing(liberty.read(path).one("cell", "CSP3L_X1"))
+    assert f"(posedge P => (Q : D)) = ({liberty.number(timing.enable_rise)}, {liberty.number(timing.enable_fall)});" in text
+    assert f"(D => Q) = ({liberty.number(timing.data_rise)}, {liberty.number(timing.data_fall)});" in text
+
+
+def test_latch_is_transparent_while_open(tmp_path):
+    path, models = model_of(tmp_path, cell_results.latch())
+    timing = verilog.latch_timing(liberty.read(path).one("cell", "CSP3L_X1"))
+    changes = run_bench(tmp_path, models["CSP3L_X1"], "latch_bench", {"OPEN_TIME": 10.0, "DATA_TIME": 11.0})
+    assert changes[-1][:2] == ("q", "1")
+    assert changes[-1][2] == pytest.approx(11.0 + timing.data_rise, abs=0.0011)
+
+
+def test_latch_holds_after_close(tmp_path):
+    _, models = model_of(tmp_path, cell_results.latch())
+    changes = run_bench(tmp_path, models["CSP3L_X1"], "latch_bench", {"OPEN_TIME": 10.0, "DATA_TIME": 13.0})
+    assert changes[-1][:2] == ("q", "0")
+
+
+@pytest.mark.parametrize("kind, first, second, expected", [
+    ("setup", 0.05e-9, 0.07e-9, 0.07),
+    ("setup", 0.07e-9, 0.05e-9, 0.07),
+    ("hold", -0.03e-9, -0.02e-9, -0.02),
+    ("hold", -0.02e-9, -0.03e-9, -0.02),
+])
+def test_latch_worst_between_tables(tmp_path, kind, first, second, expected):
+    result = cell_results.latch()
+    result[f"{kind}_s"] = {"rise": constant(first), "fall": constant(second)}
+    timing = verilog.latch_timing(liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_X1"))
+    assert getattr(timing, kind) == pytest.approx(expected)
+
+
+def test_latch_empty_window(tmp_path):
+    result = cell_results.latch()
+    result["hold_s"] = {"rise": constant(-0.21e-9), "fall": constant(-0.21e-9)}
+    with pytest.raises(LibertyError, match="leave no window"):
+        verilog.latch_timing(liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_X1"))
+
+
+def test_latch_missing_width(tmp_path):
+    path = without_group(library_of(tmp_path, cell_results.latch()), "timing () {", "timing_type : min_pulse_width;")
+    with pytest.raises(LibertyError, match="no min_pulse_width timing groups related to P"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_bank_model(tmp_path):
+    result = cell_results.bank()
+    path, models = model_of(tmp_path, result)
+    text = models["CSP3L_B4_X1"].read_text()
+    assert "module CSP3L_B4_X1 (Q, CLK, D);" in text and "output [3:0] Q;" in text and "input [3:0] D;" in text
+    _, _, bits = verilog.bank_timing(liberty.read(path).one("cell", "CSP3L_B4_X1"))
+    for bit, timing in enumerate(bits):
+        assert (timing.output, timing.data) == (f"Q[{bit}]", f"D[{bit}]")
+        assert f"CSP3L_B4_X1_bit{bit} bit{bit} (.Q(Q[{bit}]), .CLK(CLK), .D(D[{bit}]));" in text
+        module = text[text.index(f"module CSP3L_B4_X1_bit{bit} "):]
+        module = module[:module.index("endmodule")]
+        assert f"(posedge CLK => (Q : D)) = ({liberty.number(timing.rise)}, {liberty.number(timing.fall)});" in module
+        assert f"$setuphold(posedge CLK, D, {liberty.number(timing.setup)}, {liberty.number(timing.hold)}, notifier" in module
+        assert f"(posedge CLK *> (Q[{bit}] : D[{bit}])) = ({liberty.number(timing.rise)}, {liberty.number(timing.fall)});" in text
+    # each bit keeps its own worst, one picosecond apart
+    assert [round(timing.hold - bits[0].hold, 6) for timing in bits] == [0.0, 0.001, 0.002, 0.003]
+    assert [round(timing.rise - bits[0].rise, 6) for timing in bits] == [0.0, 0.001, 0.002, 0.003]
+
+
+def test_bank_bits_store_their_own_data(tmp_path):
+    path, models = model_of(tmp_path, cell_results.bank())
+    _, _, bits = verilog.bank_timing(liberty.read(path).one("cell", "CSP3L_B4_X1"))
+    changes = run_bench(tmp_path, models["CSP3L_B4_X1"], "bank_bench", {"CLOCK_TIME": 10.0})
+    finals = [value for _, value, _ in changes]
+    assert "0101" in finals
+    assert finals[-1] == "0011"
+    # bits 0 and 2 rise at the second edge, each after its own clk-Q
+    second = [(value, time) for _, value, time in changes if 10.0 < time < 20.0]
+    assert second == [("0001", pytest.approx(10.0 + bits[0].rise, abs=0.0011)),
+                                                                 ("0101", pytest.approx(10.0 + bits[2].rise, abs=0.0011))]
+
+
+def test_bank_missing_bit(tmp_path):
+    path = without_group(library_of(tmp_path, cell_results.bank()), "pin (D[2]) {")
+    with pytest.raises(LibertyError, match=r"has no pin D\[2\]"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_pulse_model(tmp_path):
+    result = cell_results.generator()
+    path, models = model_of(tmp_path, result)
+    timing = verilog.pulse_timing(liberty.read(path).one("cell", "CSP3L_PG_X1"))
+    row = [round(value * 1e9, 6) for value in result["axes"]["slew_s"]].index(verilog.CLOCK_SLEW)
+    assert timing.start["P"] == pytest.approx(result["pulse"]["P"]["cell_rise"][row][-1] * 1e9, rel=1e-5)
+    assert timing.end["P"] == pytest.approx(result["pulse"]["P"]["cell_fall"][row][-1] * 1e9, rel=1e-5)
+    assert timing.start["PN"] == pytest.approx(result["pulse"]["PN"]["cell_fall"][row][-1] * 1e9, rel=1e-5)
+    assert timing.end["PN"] == pytest.approx(result["pulse"]["PN"]["cell_rise"][row][-1] * 1e9, rel=1e-5)
+    changes = run_bench(tmp_path, models["CSP3L_PG_X1"], "pulse_bench", {"CLOCK_TIME": 10.0})
+    edges = [(name, value, time) for name, value, time in changes if time >= 10.0]
+    assert edges == [("pn", "0", pytest.approx(10.0 + timing.start["PN"], abs=0.0011)),
+                     ("p", "1", pytest.approx(10.0 + timing.start["P"], abs=0.0011)),
+                     ("pn", "1", pytest.approx(10.0 + timing.end["PN"], abs=0.0011)),
+                     ("p", "0", pytest.approx(10.0 + timing.end["P"], abs=0.0011))]
+
+
+def test_pulse_end_before_start(tmp_path):
+    result = cell_results.generator()
+    result["pulse"]["P"]["cell_fall"] = copy.deepcopy(result["pulse"]["P"]["cell_rise"])
+    result["pulse"]["P"]["cell_fall"][2][6] -= 1e-12
+    with pytest.raises(LibertyError, match="P ends at"):
+        verilog.write(library_of(tmp_path, result), tmp_path / "verilog")
+
+
+def test_pulse_missing_arc(tmp_path):
+    path = without_group(library_of(tmp_path, cell_results.generator()), "timing () {", "timing_type : rising_edge;")
+    with pytest.raises(LibertyError, match="has no rising_edge timing groups related to CLK"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+def test_pulse_missing_output(tmp_path):
+    path = without_group(library_of(tmp_path, cell_results.generator()), "pin (PN) {")
+    with pytest.raises(LibertyError, match="is no pulse generator"):
+        verilog.write(path, tmp_path / "verilog")

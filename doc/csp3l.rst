@@ -1,0 +1,153 @@
+CSP3L cells
+===========
+
+The shareable class splits the pulsed latch in two. CSP3L_PG_X1 turns each rising CLK into a pulse on two nets, P high and PN low, and CSP3L_X1 is a latch that takes D while that pulse lasts. One generator serves up to four latches, so the delay chain and the clock inverter are paid once for the group. CSP3L_B4_X1 is one generator with four latches in one cell, for synthesis and for hand placement alike.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Function
+   * - CSP3L_PG_X1
+     - CLK
+     - input
+     - clock, each rising edge makes one pulse
+   * - CSP3L_PG_X1
+     - P, PN
+     - output
+     - the pulse, P high and PN low for the window
+   * - CSP3L_X1
+     - P, PN
+     - input
+     - the pulse of a generator, PN always the complement of P
+   * - CSP3L_X1
+     - D
+     - input
+     - data, taken while P is high
+   * - CSP3L_X1
+     - Q
+     - output
+     - stored value
+   * - CSP3L_B4_X1
+     - CLK
+     - input
+     - clock, every Q takes its D on the rising edge
+   * - CSP3L_B4_X1
+     - D[3:0], Q[3:0]
+     - input, output
+     - data and stored value of each bit
+
+All cells have VDD and VSS on the kit's rails.
+
+Generator
+---------
+
+cells/CSP3L_PG_X1.spice has a clock inverter and a delay chain of two stages, each of four stacked 0.15 um devices, which slow the rising and then the falling edge. PN is a NAND of CLK and clk_delay_n, so it falls with CLK and rises when the delayed, inverted clock falls. P is an inverter on PN. Every device of the NAND is drawn as two fingers of 0.5 um, so each input has 1.0 um of NMOS in the stack and 1.0 um of PMOS, and the P inverter has 1.0 um of PMOS and 0.5 um of NMOS.
+
+The architecture makes P with a NOR of clk_n and clk_delay. That NOR ends its pulse one chain stage before the NAND, because clk_delay leads clk_delay_n by the whole second stage. In a schematic run of a bank of four with stages of five devices and 10 fF on each net at tt, outside the repository, P was 0.67 ns wide against 0.94 ns for PN. Taking P from PN ends both pulses at the same chain node, and P then lags PN by the delay of its inverter at both edges.
+
+The chain has four devices a stage where CP3L_X1 has five, because the generator's own wiring on the chain nodes already lengthens the pulse. With five, the extracted bank gave a P pulse of 1.49 ns at ss with a 375 ps CLK slew. With three, the schematic at tt made a PN pulse of about 180 ps and the pulse writes of the bank and the shared fanout bench failed there, although the extracted netlist passed them.
+
+Latch
+-----
+
+cells/CSP3L_X1.spice has the push-pull output stage and the keeper of CP3L_X1, with the 0.74 um output NMOS gated by r and the 1.12 um output PMOS gated by s. Two transmission gates of 0.5 um devices take the pulse into the latch under the condition on Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Follows
+     - While
+     - Held otherwise at
+     - Drives
+   * - fall_in_n
+     - PN
+     - qd is high (Q is 1)
+     - VDD, by a 0.15 um PMOS gated by qd
+     - r, a NOR with D
+   * - rise_in
+     - P
+     - qd is low (Q is 0)
+     - VSS, by a 0.15 um NMOS gated by qd
+     - s, a NAND with D
+
+So r rises only while the pulse is on, Q is 1 and D is 0, and s falls only while the pulse is on, Q is 0 and D is 1. Once Q has switched, qd turns the open gate off and its keeper returns the node to rest, which ends the write. The other gate opens at the same moment, but its side needs D to have changed again, so a latch writes once a pulse unless D moves inside the window. A chain of three inverters on Q gives qb for the keeper, qd for the gates, and qd_n for their complementary devices.
+
+Bank
+----
+
+CSP3L_B4_X1 places two latches, the generator and two more latches side by side, so the generator sits in the middle of its fanout. Each part keeps its own rails, taps and wells, so the bank abuts on the same terms as a single cell. P and PN cannot cross the latches on Metal1, so they run as two horizontal Metal2 lines, PN from y = 0.105 um to 0.305 um and P from y = 3.465 um to 3.665 um, each ending 0.105 um inside the cell. The parts keep every other Metal2 shape between 0.515 um and 3.255 um, and each part reaches its lines through one Via1 and a vertical Metal2 stub on P and on PN. In the LEF both lines are obstructions, and every pin lies between them, where a router reaches it from above.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Area
+     - Wiring from ``signoff extract``
+   * - CSP3L_X1
+     - 10.08 um, 21 sites
+     - 38.10 um\ :sup:`2`
+     - 13.3 fF
+   * - CSP3L_PG_X1
+     - 6.72 um, 14 sites
+     - 25.40 um\ :sup:`2`
+     - 1.4 to 2.2 fF on each chain node
+   * - CSP3L_B4_X1
+     - 47.04 um, 98 sites
+     - 177.81 um\ :sup:`2`, 44.45 um\ :sup:`2` a bit
+     - 10.1 fF on P and 11.9 fF on PN
+
+A bit of the bank takes 0.845 of the 52.62 um\ :sup:`2` of sg13g2_dfrbp_1. The areas are the ``lvs`` figures of ``signoff run signoff/ppl_sg13g2.toml``.
+
+The latch places, from left to right, the qd_n and qd inverters, the fall gate with both pulse keepers and the rise gate, the NOR for r, the NAND for s, and the output stage with its keeper and the qb inverter. Each transmission gate has its PMOS and NMOS in one column with the poly cut between the rows, so P and PN each reach their gate through one straight strap. The generator follows the chain of CP3L_X1 with the clock inverter, the NAND in four columns and the P inverter at the right edge.
+
+Write and pulse
+---------------
+
+The pulse of the generator and the write of a latch at 1.25 times the specification's limits are the locked rows ``pulse_write_csp3l_b4_x1`` and ``shared_fanout_csp3l_pg_x1``, both met at tt and ss. The extracted bank writes every bit at ss with a 375 ps CLK slew up to 150 fF, three times the bench load, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_csp3l_b4_x1 --corner ss --samples 0 --at cload=50f,100f,150f,200f``.
+
+.. list-table:: ``q_error`` of that run
+   :header-rows: 1
+
+   * - Load on every Q
+     - 50 fF
+     - 100 fF
+     - 150 fF
+     - 200 fF
+   * - ``q_error``, VDD
+     - 0.00005
+     - 0.0044
+     - 0.037
+     - 0.126, over the 0.1 limit
+
+The pulse widths at each corner and the skew of P and PN are in doc/characterisation.rst.
+
+Against sg13g2_dfrbp_1
+----------------------
+
+The bank beats sg13g2_dfrbp_1 per bit in D-Q and in energy at every data activity, on extracted netlists of both, in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``.
+
+.. list-table:: CSP3L_B4_X1 over sg13g2_dfrbp_1, the worse of tt and ss
+   :header-rows: 1
+
+   * - D-Q
+     - Energy, activity 0
+     - Energy, activity 0.5
+     - Energy, activity 1
+   * - 0.496
+     - 0.916
+     - 0.895
+     - 0.863
+
+Its clk-Q is 1.73 times that of sg13g2_dfrbp_1 at tt and 1.83 times at ss, from ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_csp3l_b4_x1``, because a write waits for the generator's P and then passes a transmission gate and a NAND or NOR. No row of the specification bounds it. The hold of the bank follows the end of the pulse, as for CP3L_X1, and is in doc/characterisation.rst.
+

@@ -7,11 +7,11 @@ ppl_sg13g2 is a library of conditional push-pull pulsed latches for the IHP SG13
 | Cell | Pins | Liberty model | Status |
 |---|---|---|---|
 | CP3L_X1 | CLK D Q | `ff`, clocked on CLK | drawn and characterised at tt and ss |
-| CSP3L_X1 | D P PN Q | `latch`, enable P, PN is !P | listed in signoff/pending |
-| CSP3L_PG_X1 | CLK P PN | bench cell, no static logic | listed in signoff/pending |
-| CSP3L_B4_X1 | CLK D[3:0] Q[3:0] | `ff_bank` of 4, clocked on CLK | listed in signoff/pending |
+| CSP3L_X1 | D P PN Q | `latch`, enable P, PN is !P | drawn and characterised at tt and ss |
+| CSP3L_PG_X1 | CLK P PN | bench cell, no static logic | drawn and characterised at tt and ss |
+| CSP3L_B4_X1 | CLK D[3:0] Q[3:0] | `ff_bank` of 4, clocked on CLK | drawn and characterised at tt and ss |
 
-CP3L_X1 is a pulsed latch with its own conditional pulse generator. CSP3L_X1 is a latch driven by a shared generator, CSP3L_PG_X1 is that generator for up to four latches, and CSP3L_B4_X1 holds one generator and four latches in a single cell.
+CP3L_X1 is a pulsed latch with its own conditional pulse generator. CSP3L_X1 is a latch driven by a shared generator, CSP3L_PG_X1 is that generator for up to four latches, and CSP3L_B4_X1 holds one generator and four latches in a single cell. doc/cp3l_x1.rst and doc/csp3l.rst describe the circuits.
 
 ## Building and testing
 
@@ -23,7 +23,7 @@ On a fresh machine, three commands build and check the library.
 
 `make` creates a Python 3.12 virtual environment in .venv with uv, installs the packages from PyPI and builds every view into build/. The environment holds gdsfactory 9.51 and ihp-gdsfactory 2.0.1. The latter is installed with `--no-deps` because the generator only reads its layer map. uv does not download an interpreter, so Python 3.12 must already be on the machine. If it is not found on PATH or through pyenv, name it with `make PYTHON=/path/to/python3.12`.
 
-`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core and took about six minutes on two cores in CI. doc/characterisation.rst describes the method.
+`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core, and CI prints the time that it takes on two cores. doc/characterisation.rst describes the method.
 
 `make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
 
