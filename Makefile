@@ -12,10 +12,14 @@ PYTHON = $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null |
 	version=$$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12\.[0-9]+$$' | sort -V | tail -n 1); \
 	test -n "$$version" && echo "$$(pyenv root)/versions/$$version/bin/python3.12"; })
 
-.PHONY: all venv characterise views test clean
+.PHONY: all venv layout extract characterise views test clean
 
-all: $(STAMP)
-	$(VENV)/bin/python -m layout build
+# every view, in the order written
+all: layout extract characterise
+
+# the characteriser reads what the extraction writes, and each tool spreads its own work over the cores,
+# so make runs one target at a time even under -j
+.NOTPARALLEL:
 
 venv: $(STAMP)
 
@@ -26,9 +30,16 @@ $(STAMP): requirements.txt
 	$(UV) pip install -p $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
-# liberty at tt and ss and the verilog models, from the netlists that the sign-off extracts
-characterise: $(STAMP)
+# gds, lef and the columns' netlists
+layout: $(STAMP)
+	$(VENV)/bin/python -m layout build
+
+# the netlists that the characteriser reads
+extract:
 	signoff extract signoff/ppl_sg13g2.toml CP3L_X1 CSP3L_X1 CSP3L_PG_X1 CSP3L_B4_X1
+
+# liberty at tt and ss and the verilog models
+characterise: $(STAMP)
 	$(VENV)/bin/python -m characterise build
 
 views:

@@ -1,7 +1,8 @@
 CP3L_X1 against sg13g2_dfrbp_1 in delay and energy
-.param slew=96.6p cload=23.4f period=2n
+* a period of 2.5 ns keeps CLK high for twice the window at ss, as the settling check asks
+.param slew=96.6p cload=23.4f period=2.5n cycles=32
 .param ramp={slew/0.6}
-.param clock_start=0.2n data_change=1.4n
+.param clock_start=0.2n data_change=1.8n
 .param timing_edge=2.5n preset_check=1.35n settled_lead=1n
 .csparam vdd_level={vdd}
 .csparam ramp_length={ramp}
@@ -10,6 +11,8 @@ CP3L_X1 against sg13g2_dfrbp_1 in delay and energy
 .csparam edge_time={timing_edge}
 .csparam check_time={preset_check}
 .csparam first_lead={settled_lead}
+.csparam clock_first={clock_start}
+.csparam cycle_count={cycles}
 
 * supplies
 vcp3l vdd_cp3l 0 {vdd}
@@ -60,12 +63,15 @@ compose data_first values 0 1 0 0
 compose data_second values 0 1 1 1
 compose data_shift values 0 0 0 1
 compose data_repeat values 2 2 2 4
-compose q_toggles values 0 0 32 16
-let cycles = 32
+let cycles = cycle_count
+compose q_toggles values 0 0 1 0.5
+let q_toggles = q_toggles*cycles
 let window_from = 2*period_length
 let window_to = window_from + cycles*period_length
 let energy_cp3l = vector(4)
 let energy_dfrbp = vector(4)
+setcs clock_node = clock_cp3l
+setcs chain_node = xcp3l.clk_delay_n
 let pattern = 0
 while pattern < 4
   let level_first = vdd_level*(1 - data_first[pattern])
@@ -99,6 +105,8 @@ while pattern < 4
       echo "Error: Q of $name moved after D changed in the same cycle, in data pattern $&pattern"
     end
   end
+  * settling of the chain's last node
+  source benches/chain_settling.sp
   destroy all
   let pattern = pattern + 1
 end

@@ -1,17 +1,117 @@
-data moving inside the open window of CP3L_X1, at the lightest load
-.param write_hold=250p idle_hold=200p cload=1f
-.param ramp={0.0966n/0.6}
+hold of CP3L_X1 in a cycle without a write, at the lightest load
+.param slew=96.6p cload=1f
+.param ramp={slew/0.6}
+.param store_edge=0.3n store_fall=1.8n timing_edge=3.6n
+.param early_offset=-0.3n late_offset=1.5n settle=1.5n
+.csparam vdd_level={vdd}
+.csparam ramp_length={ramp}
+.csparam edge_time={timing_edge}
+.csparam early_end={early_offset}
+.csparam late_end={late_offset}
+.csparam run_end={timing_edge+late_offset+settle}
 
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n {ramp} {ramp} 4n 10n)
-* edge 2 writes a 1 and D falls write_hold after CLK; edge 3 has no write and D rises idle_hold after CLK
-vd d 0 pwl(0 0 8n 0 8.02n {vdd} {12n+ramp/2+write_hold} {vdd} {12n+ramp/2+write_hold+20p} 0
-+ {22n+ramp/2+idle_hold} 0 {22n+ramp/2+idle_hold+20p} {vdd})
-xdut q clk d vdd 0 CP3L_X1
-cload q 0 {cload}
+* the first edge stores the value that D already has, and CLK then stays high past the end of the run,
+* so that only the cell closes the window of the timed edge
+vclk clk 0 pwl(0 0 {store_edge-ramp/2} 0 {store_edge+ramp/2} {vdd} {store_fall-ramp/2} {vdd} {store_fall+ramp/2} 0
++ {timing_edge-ramp/2} 0 {timing_edge+ramp/2} {vdd})
+vd_rise d_rise 0 pwl(0 0)
+vd_fall d_fall 0 pwl(0 {vdd})
+xrise q_rise clk d_rise vdd 0 CP3L_X1
+xfall q_fall clk d_fall vdd 0 CP3L_X1
+cload_rise q_rise 0 {cload}
+cload_fall q_fall 0 {cload}
 
-.tran 1p 32n
-.meas tran q_after_write find v(q) at=18n
-.meas tran q_after_idle find v(q) at=28n
-.meas tran q_peak_write max v(q) from=12n to=14n
+.control
+* Q counts as changed once it leaves the band of 10 % of VDD around the rail that it holds, at any time from 0.5 ns
+* before the timed edge to the end, as the characteriser judges a hold. A runt that returns is a change.
+set tracks = ( rise fall )
+compose rising values 1 0
+let band = 0.1*vdd_level
+let check_time = edge_time - 0.5e-9
+* ten halvings of the 1.8 ns bracket leave 1.76 ps
+let halvings = 10
+let runs = 2 + halvings
+let offset = vector(2)*0
+let early = vector(2)*0 + early_end
+let late = vector(2)*0 + late_end
+let changed = vector(2)*0
+let changed_early = vector(2)*0
+let changed_late = vector(2)*0
+let stored = vector(2)*0
+let decided = 1
+let trial = 0
+* bracket ends, then halvings
+while trial < runs
+  if trial = 0
+    let offset = early
+  end
+  if trial = 1
+    let offset = late
+  end
+  if trial > 1
+    let offset = (early + late)/2
+  end
+  let k = 0
+  foreach name $tracks
+    let held = vdd_level*(1 - rising[k])
+    let moved = vdd_level*rising[k]
+    let data_start = edge_time + offset[k] - ramp_length/2
+    let data_end = data_start + ramp_length
+    alter @vd_{$name}[pwl] = [ 0 $&held $&data_start $&held $&data_end $&moved ]
+    let k = k + 1
+  end
+  * a 1p step gave the same holds on the extracted netlist at tt
+  tran 10p $&run_end
+  let before = length(time)*mean(time lt check_time)
+  * judge each track
+  let k = 0
+  foreach name $tracks
+    let held = vdd_level*(1 - rising[k])
+    let stored[k] = abs(v(q_{$name})[before] - held) lt band
+    let changed[k] = vecmax(abs(v(q_{$name}) - held)*(time ge check_time)) ge band
+    let k = k + 1
+  end
+  destroy all
+
+  if vecmin(stored) = 0
+    echo "Error: a Q did not hold the value of the first clock edge before the timed edge"
+    let decided = 0
+    let trial = runs
+  end
+  if trial = 0
+    let changed_early = changed
+  end
+  * both ends must disagree before any halving
+  if trial = 1
+    let changed_late = changed
+    if vecmin(changed_early) = 0
+      echo "Error: D changing at the early end of the bracket left a Q unchanged, so the hold is not found"
+      let decided = 0
+    end
+    if vecmax(changed_late) = 1
+      echo "Error: D changing at the late end of the bracket still changed a Q, so the hold is not found"
+      let decided = 0
+    end
+    if decided = 0
+      let trial = runs
+    end
+  end
+  if trial > 1
+    if trial < runs
+      let early = early + (offset - early)*changed
+      let late = late + (offset - late)*(1 - changed)
+    end
+  end
+  let trial = trial + 1
+end
+
+* the late end of each bracket, the earliest change of D found to leave Q alone, so the figure never understates the hold
+if decided = 1
+  let hold_rise = late[0]*1e9
+  let hold_fall = late[1]*1e9
+  let hold = vecmax(late)*1e9
+  print hold_rise hold_fall hold
+end
+.endc
 .end

@@ -63,12 +63,13 @@ def main():
     shared = {name: {corner.name: Future() for corner in chosen} for name in ("pins", "skew")}
     self_pulsed = [cell for cell in chosen_cells if cell.kind in ("ff", "ff_bank")]
     with ThreadPoolExecutor(arguments.jobs) as pool, ThreadPoolExecutor(len(chosen) * len(chosen_cells) + len(self_pulsed)) as drivers:
-        checks = {cell.name: drivers.submit(write_check.fast_write, cell, work / cell.name / "ff_write", bench=write_check.BENCHES[cell.kind])
+        checks = {cell.name: drivers.submit(write_check.check, cell, work / cell.name / "write", bench=write_check.BENCHES[cell.kind])
                   for cell in self_pulsed}
         runs = {(cell.name, corner.name): drivers.submit(start, cell, corner, work / cell.name / corner.name, pool, shared)
                 for cell in chosen_cells for corner in chosen}
         for name, check in checks.items():
-            print(f"{name}: ff write at 375 ps and 50 fF, q_error {check.result():.3g}")
+            errors = check.result()
+            print(f"{name}: write at 375 ps and 50 fF, q_error " + ", ".join(f"{corner} {value:.3g}" for corner, value in errors.items()))
         results = {key: run.result() for key, run in runs.items()}
     for (cell, corner), result in sorted(results.items()):
         figures = result["budget"]

@@ -27,8 +27,8 @@ class Cell:
         return path
 
     def area(self, root=ROOT):
-        """Width times height from the committed LEF, as the sign-off compares them."""
-        path = Path(root, "lef", f"{self.name}.lef")
+        """Width times height from the LEF that the layout build writes, which the sign-off holds equal to the committed one."""
+        path = Path(root, "build", "lef", f"{self.name}.lef")
         if not path.is_file():
             raise spice.CharacteriseError(f"{path} is missing")
         match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)

@@ -68,6 +68,14 @@ def subcircuit_nodes(text, name):
     return (nodes - set(ports) - {"0"}) | inner
 
 
+def brackets(window, dq, limit):
+    """Race, bracket centre and clk-Q limit of the setup and hold searches at one grid point and D edge.
+
+    The hold of a cycle without a write is close to the whole window, so its bracket is centred on the window's end.
+    """
+    return {"setup": ("write", dq - limit, limit), "hold": ("quiet", window, None)}
+
+
 def right(corner, value, bit):
     """Q within 10 % of the rail it should hold."""
     return value > 0.9 * corner.vdd if bit else value < 0.1 * corner.vdd
@@ -388,16 +396,13 @@ class Cell(Work):
         dqs, windows, resets = [{} for _ in bits], {}, []
         written = [(data_slew, clock_slew, edge) for data_slew, clock_slew in points for edge in ("rise", "fall")]
         for trial, value, key in zip(reference[:len(written)], values, written):
-            for bit, (output, _, _, _, tag) in enumerate(self.bits):
+            for bit, (_, _, _, _, tag) in enumerate(self.bits):
                 if f"q_time{tag}" in value:
                     dqs[bit][key] = value[f"q_time{tag}"] - trial.d_times[bit]
-                elif len(self.bits) > 1:
-                    # the window of a bank bit can close before D at the push-out limit gets through, and the bracket
-                    # then starts with D at the CLK edge
-                    dqs[bit][key] = PUSH_OUT * clkq[bit][key[1:]]
                 else:
-                    raise spice.CharacteriseError(f"{self.cell.name} at {self.corner.name}: D at the push-out limit after CLK "
-                                                  f"was not written to {output} in {self.folder / 'constraints'}")
+                    # the window can close before D at the push-out limit gets through, and the setup bracket then
+                    # starts with D at the CLK edge
+                    dqs[bit][key] = PUSH_OUT * clkq[bit][key[1:]]
         for value, (clock_slew, edge) in zip(values[len(written):], [(slew, edge) for slew in CONSTRAINT_SLEWS for edge in ("rise", "fall")]):
             windows[clock_slew, edge] = value["window_end"] - EDGE_B
             if clock_slew == PULSE_SLEW:
@@ -408,10 +413,9 @@ class Cell(Work):
         for bit in bits:
             for data_slew, clock_slew in points:
                 for edge in ("rise", "fall"):
-                    dq, window = dqs[bit][data_slew, clock_slew, edge], windows[clock_slew, edge]
-                    limit = PUSH_OUT * clkq[bit][clock_slew, edge]
-                    plans[bit, data_slew, clock_slew, "setup", edge] = ("write", -(limit - dq), limit)
-                    plans[bit, data_slew, clock_slew, "hold", edge] = ("quiet", window - dq, None)
+                    dq, limit = dqs[bit][data_slew, clock_slew, edge], PUSH_OUT * clkq[bit][clock_slew, edge]
+                    for kind, plan in brackets(windows[clock_slew, edge], dq, limit).items():
+                        plans[bit, data_slew, clock_slew, kind, edge] = plan
 
         def label(bit, key, race):
             data_slew, clock_slew, kind, edge = key

@@ -34,8 +34,11 @@ class Corner:
         return library_name(self.process, self.vdd, self.temp)
 
 
-# ff is not in the specification yet, and its figures are the kit's fast_1p32V_m40C
+# ff is not in the specification yet, and its figures are the kit's fast_1p32V_m40C. The kit has no Liberty for the
+# cross corners, so sf and fs take the typical 1.20 V and 25 C.
 FAST = Corner("ff", "ff", 1.32, -40)
+SLOW_FAST = Corner("sf", "sf", 1.20, 25)
+FAST_SLOW = Corner("fs", "fs", 1.20, 25)
 
 
 def corners(path=LIMITS):

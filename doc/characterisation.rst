@@ -53,9 +53,9 @@ Self-pulsed cells
    * - pulse
      - two searches
      - CLK high and low width at the first clock slew
-   * - ff write
-     - 1
-     - the pulse write with the ff models, outside the count
+   * - write check
+     - 3
+     - the pulse write at ff, sf and fs, outside the count
 
 The CLK slew axis is 0.0186, 0.0575, 0.0966, 0.135, 0.174, 0.237 and 0.30 ns and ends at the specification's CLK max_transition. The load axis is 0.001, 0.004, 0.0085, 0.0145, 0.0234, 0.031 and 0.04 pF and ends at the X1 max_capacitance of Q. The constraint tables use the first and last slew for both CLK and D. The latch uses the same axes for P and D.
 
@@ -80,9 +80,9 @@ Setup is the latest D arrival at which Q still reaches its 50 % point no later t
 
 Each search bisects a 64 ps bracket in six steps to 1 ps and reports the passing end. Both ends are simulated first and must disagree. While they agree the bracket moves by its width toward the boundary, at most four times, and then the build stops and names the deck. Each move takes the place of one bisection step, so a search never takes more than eight trials, and a search that moved once ends within 2 ps.
 
-The brackets start from reference trials in the same group. Setup starts at 1.1 times the settled clk-Q less the D-Q of D arriving at that time. Hold starts at the end of the window, less the same D-Q. The window of CP3L_X1 ends where clk_delay_n falls through half the supply in a cycle without a write. That of a bank bit ends where P falls for D rising and where PN rises for D falling, since P closes the rise path and PN the fall path. The first grid point pays for any bracket moves, and the other three start where it ended, shifted by its error.
+The brackets start from reference trials in the same group. Setup starts at 1.1 times the settled clk-Q less the D-Q of D arriving at that time. Hold starts at the end of the window itself, because the hold of a cycle without a write is close to the whole window. The window of CP3L_X1 ends where clk_delay_n falls through half the supply in a cycle without a write. That of a bank bit ends where P falls for D rising and where PN rises for D falling, since P closes the rise path and PN the fall path. The first grid point pays for any bracket moves, and the other three start where it ended, shifted by its error.
 
-The window of a bank bit can close before D at the push-out limit gets through, mostly for D falling at the slowest slews. Such a bit's brackets start as if its D-Q were 1.1 times its settled clk-Q, which puts the setup bracket on the CLK edge.
+The window of CP3L_X1 and of a bank bit can close before D at the push-out limit gets through, mostly for D falling at the slowest slews. Such a bit's setup bracket starts as if its D-Q were 1.1 times its settled clk-Q, which puts it on the CLK edge.
 
 A trial of the bank carries one value of each bit's search for the same grid point, constraint and edge, and each bit's D makes its edge at its own offset. The bits' searches therefore run in the same rounds and cost the trials of one.
 
@@ -91,10 +91,32 @@ Pulse width
 
 The CLK high width is searched with D arriving at the setup time of the first grid point, for a write of 1 and a write of 0 in one trial, because late data needs the longest window. In the bank each D arrives at its own bit's setup time and every bit must be written. The CLK low width is searched between a write of 0 and a write of 1 on the following edge. Its bracket starts at the time that the chain of CP3L_X1 takes to return to rest after CLK falls. The chain of the bank is inside its generator and its nodes are not read, so that search starts at its floor. A width under the ramp of the clock edge is meaningless, so the ramp is the floor of both searches.
 
-ff write check
-~~~~~~~~~~~~~~
+Write check
+~~~~~~~~~~~
 
-The ff corner is not part of the sign-off yet. Until it is, the build runs benches/pulse_write.sp for CP3L_X1 and benches/pulse_write_bank.sp for CSP3L_B4_X1 with the ff models at 1.32 V and -40 C on the extracted netlist, at 375 ps and 50 fF, and stops when q_error exceeds 0.1.
+The sign-off proves the write at tt and ss only. The build therefore runs benches/pulse_write.sp for CP3L_X1 and benches/pulse_write_bank.sp for CSP3L_B4_X1 on the extracted netlist, at 375 ps and 50 fF, at each corner of the table below. Each corner is a run of its own in build/characterise/CELL/write/CORNER. The build prints the q_error of every corner and stops when any of them exceeds 0.1, naming each corner that fails.
+
+.. list-table:: Corners of the write check
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+   * - ff
+     - ``mos_ff``, ``dio_ff``
+     - 1.32 V
+     - -40 C
+   * - sf
+     - ``mos_sf``, ``dio_tt``
+     - 1.20 V
+     - 25 C
+   * - fs
+     - ``mos_fs``, ``dio_tt``
+     - 1.20 V
+     - 25 C
+
+The ff run takes the supply and temperature of the kit's fast_1p32V_m40C Liberty. The kit has no Liberty for sf and fs, so they run at the typical supply and temperature, and its diode models have no sections for them.
 
 Latch
 -----
@@ -183,7 +205,7 @@ The characteriser prints the trials and CPU seconds of every cell and corner, an
    * - generator
      - 59
 
-.. list-table:: Measured cost, from ``python -m characterise build --jobs 6`` on 8 cores shared with two other ngspice runs
+.. list-table:: Measured cost, from ``python -m characterise build`` with its default of one job a core on 8 cores
    :header-rows: 1
 
    * - Cell
@@ -192,34 +214,34 @@ The characteriser prints the trials and CPU seconds of every cell and corner, an
      - Trials at ss
      - CPU at ss
    * - CP3L_X1
-     - 262
-     - 297 s
-     - 270
-     - 323 s
+     - 238
+     - 112 s
+     - 238
+     - 115 s
    * - CSP3L_B4_X1
      - 222
-     - 690 s
+     - 288 s
      - 222
-     - 761 s
+     - 295 s
    * - CSP3L_X1
      - 210
-     - 157 s
+     - 69 s
      - 210
-     - 165 s
+     - 67 s
    * - CSP3L_PG_X1
      - 58
-     - 54 s
+     - 23 s
      - 58
-     - 64 s
+     - 23 s
 
-That run took 425 s of wall time for both corners and 2534 s of CPU. A trial of CP3L_X1 costs about 1.2 s of CPU and one of the bank about 3.3 s, more than the 0.4 s that the budget table assumed, because their windows are long and every trial runs to the end of it.
+That run took 3 min of wall time for both corners and 1189 s of CPU. A trial of CP3L_X1 now costs about 0.5 s of CPU, against 1.2 s with the window that covered the whole write, because its trials run to the end of a window of about a third the length. A trial of the bank still costs about 1.3 s.
 
 The bank alone at ss on 2 cores, from ``taskset -c 0,1 python -m characterise build CSP3L_B4_X1 --corners ss --jobs 2`` with the other cores busy with other runs, took 222 trials, 684 s of CPU and 367 s of wall time, with its ff write check. The budget of 277 trials holds, but the CPU time is 2.4 times what the budget table's 0.4 s a trial for 40 devices, scaled to the bank's 128 devices, would give. In the CI run of the commit that added this paragraph, the four cells took 1138 s for both corners on 2 cores, inside the 20 minutes of the architecture's stage table, and the whole of CI took 3569 s of its 60 minutes.
 
 Results
 -------
 
-The figures below come from ``python -m characterise build --jobs 6``, the run of the table above.
+The figures of CP3L_X1 below come from ``python -m characterise build``, the run of the table above. Those of the other cells come from the earlier run of the same command with ``--jobs 6``. The run above moved none of their values by more than 2 ps, a change of the bank's hold from the hold bracket that now starts at the window end.
 
 .. list-table:: CP3L_X1
    :header-rows: 1
@@ -228,34 +250,34 @@ The figures below come from ``python -m characterise build --jobs 6``, the run o
      - tt
      - ss
    * - clk-Q rise and fall, 0.0186 ns, 0.001 pF
-     - 107.7 and 142.9 ps
-     - 177.8 and 236.2 ps
+     - 125.3 and 162.4 ps
+     - 206.9 and 267.1 ps
    * - clk-Q rise and fall, 0.0966 ns, 0.0234 pF
-     - 211.1 and 222.3 ps
-     - 326.1 and 351.0 ps
+     - 239.7 and 246.5 ps
+     - 373.4 and 388.9 ps
    * - setup, D rising and falling, fastest slews
-     - 7.6 and 67.6 ps
-     - 8.7 and 106.5 ps
+     - 16.0 and 66.0 ps
+     - 24.9 and 108.0 ps
    * - setup, worst of the table
-     - 169.2 ps
-     - 230.6 ps
+     - 170.0 ps
+     - 236.0 ps
    * - hold, D rising and falling, fastest slews
-     - 523.0 and 425.0 ps
-     - 986.0 and 837.8 ps
+     - 168.0 and 103.9 ps
+     - 310.0 and 213.9 ps
    * - hold, worst of the table
-     - 603.7 ps
-     - 1091.1 ps
+     - 250.5 ps
+     - 423.2 ps
    * - CLK high and low width
-     - 112.9 and 133.0 ps
-     - 188.2 and 238.8 ps
+     - 130.4 and 182.8 ps
+     - 211.1 and 330.0 ps
    * - CLK capacitance, rise
-     - 4.33 fF
-     - 4.34 fF
+     - 5.67 fF
+     - 5.67 fF
    * - mean leakage
-     - 187 pW
-     - 1052 pW
+     - 202 pW
+     - 1236 pW
 
-The setup is positive at the fastest slews, because the 10 % push-out of clk-Q is reached by data that arrives before CLK. The fall stack takes D through the data inverter, one stage later than the rise stack, and its setup is the longer. The hold of CP3L_X1 is long because its window is long. A change of D must wait until clk_delay_n has closed both stacks, 0.73 ns after CLK at tt and 1.31 ns at ss with the slowest clock.
+The setup is positive at the fastest slews, because the 10 % push-out of clk-Q is reached by data that arrives before CLK. The fall stack takes D through the data inverter, one stage later than the rise stack, and its setup is the longer. The hold of CP3L_X1 follows its window. A change of D after the window has closed can no longer start a write, and a write that has started completes on its own, so the hold is the time until clk_delay_n closes both stacks.
 
 .. list-table:: CSP3L_PG_X1, CLK slew 0.0966 ns and the last load of each net
    :header-rows: 1
@@ -365,7 +387,9 @@ The clk-Q of the bank is that of the generator's P start followed by a latch wri
 Checks of the method
 --------------------
 
-tests/test_characterise.py holds the short tests of the searches, the result reader and the budget, and three checks against hand figures. Adding 20 fF to CLK in the schematic must raise the CLK capacitance by 20 fF within 5 % and leave D alone. Adding 20 fF to clk_n must raise the CLK fall energy by C V\ :sup:`2` within 10 % and leave the rise energy alone, since clk_n rises when CLK falls. The setup search must find the 10 % point of the push-out curve recorded in tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials with no move. The ff write check must fail on tests/cases/CP3L_X1_short_chain.spice, the schematic with the fault short_pulse_chain applied, whose delay stages switch through single devices.
+tests/test_characterise.py holds the short tests of the searches, the result reader and the budget, and three checks against hand figures. Adding 20 fF to CLK in the schematic must raise the CLK capacitance by 20 fF within 5 % and leave D alone. Adding 20 fF to clk_n must raise the CLK fall energy by C V\ :sup:`2` within 10 % and leave the rise energy alone, since clk_n rises when CLK falls. The setup search must find the 10 % point of the push-out curve recorded in tests/cases/pushout_ss.csv, 265 ps after CLK, in eight trials with no move. The write check must fail with the ff models on tests/cases/CP3L_X1_short_chain.spice, the schematic with the fault short_pulse_chain applied, whose delay stages switch through single devices. With a q_error given per corner in place of ngspice, the check must stop the build when a single corner fails, whichever corner it is, and when the log of a corner holds no q_error line, a garbled one or two of them.
+
+A hold search of CP3L_X1 whose trials are judged by a boundary in place of ngspice must start at the window end, and find a hold 40 ps inside the window or 40 ps past its end with one move and a hold just inside the last move, each search in at most eight trials. A hold just past the last move must stop the build.
 
 tests/test_characterise.py also holds the deck fixture of each cell kind, the complementary P and PN ramps and the skew of PN in one pulse, the generator's limits and its least and greatest skew with the cases in either order, the inner nodes of a placed subcircuit, and the rule that the latch and the generator are built together. A bank of four bits whose trials are judged by a setup and hold boundary per bit in place of ngspice must find each bit's own boundaries while the bits share their trials, with the bits in either order.
 

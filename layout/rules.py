@@ -22,6 +22,7 @@ CONT_GATE_SPACE = 110      # Cnt.f
 # metal1
 M1_WIDTH = 160             # M1.a
 M1_ENDCAP = 50             # M1.c1
+M1_SPACE = 180             # M1.b
 
 # via1 and metal2
 VIA1 = 190                 # V1.a

@@ -84,7 +84,9 @@ def internal_nets(rows, keep):
     return {net for net, number in count.items() if number == 1 and net not in keep}
 
 
-def place(columns, rows, keep):
+def place(columns, rows, keep, spread=None):
+    """Column positions and contacts; `spread` widens the pitch at named gaps, to make room for a pin between the rows' contacts."""
+    spread = spread or {}
     internal = internal_nets(rows, keep)
     for row in rows.values():
         if len(row.gaps) != len(columns) + 1:
@@ -104,7 +106,7 @@ def place(columns, rows, keep):
             left = max(_side_space(placement.gate(kind, gap - 1).width) for kind in breaks)
             right = max(_side_space(placement.gate(kind, gap).width) for kind in breaks)
             pitches.append(HALF_GATE + left + 2 * (rules.CONT + rules.CONT_ACTIVE_ENCLOSURE) + rules.ACT_SPACE + right + HALF_GATE)
-        x += max(pitches)
+        x += max(pitches) + spread.get(gap, 0)
         placement.x.append(x)
     right = x + max(_end_space(placement.gate(kind, len(columns) - 1)) for kind in rows) + template.ACTIVE_MARGIN
     placement.width = -(-right // template.SITE) * template.SITE

@@ -7,7 +7,7 @@ MACRO CP3L_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN CP3L_X1 0 0 ;
-  SIZE 14.88 BY 3.78 ;
+  SIZE 16.32 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Q
@@ -16,12 +16,10 @@ MACRO CP3L_X1
     ANTENNADIFFAREA 0.6534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.7 0.4 12.08 0.73 ;
-        RECT 12.08 0.4 12.13 0.78 ;
-        RECT 12.13 0.42 12.34 0.78 ;
-        RECT 12.66 0.96 12.95 1.17 ;
-        RECT 12.95 0.985 13.335 1.145 ;
-        RECT 11.48 3 11.8 3.29 ;
+        RECT 1.76 0.42 2.02 0.78 ;
+        RECT 0.585 1.555 0.915 1.885 ;
+        RECT 0.53 1.64 0.585 1.8 ;
+        RECT 1.16 3 1.48 3.29 ;
     END
   END Q
   PIN CLK
@@ -31,9 +29,10 @@ MACRO CP3L_X1
       ANTENNAGATEAREA 0.2080 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.82 2.185 1.98 3 ;
-        RECT 1.98 2.185 8.215 2.345 ;
-        RECT 1.735 3 2.065 3.33 ;
+        RECT 13.02 1.555 13.35 1.885 ;
+        RECT 11.805 1.64 13.02 1.8 ;
+        RECT 13.35 1.64 13.655 1.8 ;
+        RECT 3.665 1.98 12.065 2.14 ;
     END
   END CLK
   PIN D
@@ -43,9 +42,9 @@ MACRO CP3L_X1
       ANTENNAGATEAREA 0.1430 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.31 1.725 1.47 3 ;
-        RECT 1.47 1.725 8.785 1.885 ;
-        RECT 1.225 3 1.555 3.33 ;
+        RECT 6.705 2.66 6.865 3 ;
+        RECT 6.865 2.66 7.52 2.82 ;
+        RECT 6.62 3 6.95 3.33 ;
     END
   END D
   PIN VDD
@@ -54,17 +53,17 @@ MACRO CP3L_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.26 3 2.42 3.56 ;
-        RECT 3.91 3 4.07 3.56 ;
-        RECT 4.99 3 5.15 3.56 ;
-        RECT 6.13 3 6.29 3.56 ;
-        RECT 7.495 3 7.655 3.56 ;
-        RECT 8.86 3 9.02 3.56 ;
-        RECT 10 3 10.16 3.56 ;
-        RECT 11.02 3 11.18 3.56 ;
-        RECT 12.67 3 12.83 3.56 ;
-        RECT 13.69 3 13.85 3.56 ;
-        RECT 0 3.56 14.88 4 ;
+        RECT 0.715 3 0.875 3.56 ;
+        RECT 2.35 3 2.51 3.56 ;
+        RECT 3.43 3 3.59 3.56 ;
+        RECT 4.57 3 4.73 3.56 ;
+        RECT 7.13 3 7.29 3.56 ;
+        RECT 8.21 3 8.37 3.56 ;
+        RECT 11 3 11.16 3.56 ;
+        RECT 12.14 3 12.3 3.56 ;
+        RECT 13.16 3 13.32 3.56 ;
+        RECT 14.81 3 14.97 3.56 ;
+        RECT 0 3.56 16.32 4 ;
     END
   END VDD
   PIN VSS
@@ -73,77 +72,108 @@ MACRO CP3L_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 14.88 0.22 ;
-        RECT 0.76 0.22 0.92 0.78 ;
-        RECT 3.91 0.22 4.07 0.78 ;
-        RECT 4.99 0.22 5.15 0.78 ;
-        RECT 9.985 0.22 10.145 0.78 ;
-        RECT 11.02 0.22 11.18 0.78 ;
-        RECT 12.655 0.22 12.815 0.78 ;
-        RECT 13.69 0.22 13.85 0.78 ;
+        RECT 0 -0.22 16.32 0.22 ;
+        RECT 0.7 0.22 0.86 0.78 ;
+        RECT 2.35 0.22 2.51 0.78 ;
+        RECT 5.14 0.22 5.3 0.78 ;
+        RECT 7.13 0.22 7.29 0.78 ;
+        RECT 8.21 0.22 8.37 0.78 ;
+        RECT 10.43 0.22 10.59 0.78 ;
+        RECT 13.16 0.22 13.32 0.78 ;
+        RECT 15.38 0.22 15.54 0.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.78 0.42 3.04 0.78 ;
-      RECT 3.29 0.42 3.55 0.78 ;
-      RECT 7.7 0.42 7.96 0.78 ;
-      RECT 10.46 0.42 10.72 0.78 ;
-      RECT 13.13 0.42 13.39 0.78 ;
+      RECT 2.87 0.42 3.13 0.78 ;
+      RECT 3.38 0.42 3.64 0.78 ;
+      RECT 4.52 0.42 4.78 0.78 ;
+      RECT 6.23 0.42 6.49 0.78 ;
+      RECT 7.65 0.42 7.91 0.78 ;
+      RECT 8.73 0.42 8.99 0.78 ;
+      RECT 9.24 0.42 9.5 0.78 ;
+      RECT 10.95 0.42 11.21 0.78 ;
+      RECT 12.09 0.42 12.35 0.78 ;
+      RECT 12.6 0.42 12.86 0.78 ;
+      RECT 13.68 0.42 13.94 0.78 ;
+      RECT 14.19 0.42 14.45 0.78 ;
+      RECT 15.9 0.42 16.16 0.78 ;
       RECT 0.19 0.52 0.35 3.26 ;
-      RECT 4.48 0.52 4.64 1.33 ;
-      RECT 7.24 0.52 7.4 0.96 ;
-      RECT 14.26 0.52 14.42 3.26 ;
-      RECT 3.34 0.78 3.5 0.96 ;
-      RECT 3.275 0.96 3.565 1.17 ;
-      RECT 7.175 0.96 7.465 1.17 ;
-      RECT 0.535 0.985 3.275 1.145 ;
-      RECT 7.465 0.985 10.605 1.145 ;
-      RECT 4.415 1.33 4.705 1.54 ;
-      RECT 0.35 1.355 2.755 1.515 ;
-      RECT 4.705 1.355 5.485 1.515 ;
-      RECT 5.795 1.355 14.26 1.515 ;
-      RECT 9.365 1.7 9.655 1.91 ;
-      RECT 9.655 1.725 11.515 1.885 ;
-      RECT 10.445 2.16 10.735 2.37 ;
-      RECT 9.615 2.185 9.875 2.345 ;
-      RECT 10.735 2.185 12.695 2.345 ;
-      RECT 9.665 2.345 9.825 2.635 ;
-      RECT 2.765 2.61 3.055 2.82 ;
-      RECT 13.115 2.61 13.405 2.82 ;
-      RECT 3.055 2.635 9.355 2.795 ;
-      RECT 9.665 2.635 13.115 2.795 ;
-      RECT 13.405 2.635 14.08 2.795 ;
-      RECT 2.75 3 3.07 3.29 ;
-      RECT 3.26 3 3.58 3.29 ;
-      RECT 4.4 3 4.72 3.29 ;
-      RECT 5.48 3 5.8 3.29 ;
-      RECT 6.62 3 6.94 3.29 ;
-      RECT 8.21 3 8.53 3.29 ;
-      RECT 9.35 3 9.67 3.29 ;
-      RECT 10.43 3 10.75 3.29 ;
-      RECT 13.1 3 13.42 3.29 ;
+      RECT 3.43 0.78 3.59 1.12 ;
+      RECT 8.78 0.78 8.94 1.12 ;
+      RECT 12.14 0.78 12.3 1.12 ;
+      RECT 14.24 0.78 14.4 2.48 ;
+      RECT 15.95 0.78 16.11 2.14 ;
+      RECT 0.895 0.96 3.43 1.12 ;
+      RECT 4.71 0.96 4.87 1.3 ;
+      RECT 4.87 0.96 8.6 1.12 ;
+      RECT 8.94 0.96 10.57 1.12 ;
+      RECT 10.57 0.96 10.73 1.46 ;
+      RECT 12.3 0.96 13.115 1.12 ;
+      RECT 1.385 1.3 4.87 1.46 ;
+      RECT 5.375 1.3 10.355 1.46 ;
+      RECT 10.73 1.3 11.495 1.46 ;
+      RECT 2.015 1.64 10.925 1.8 ;
+      RECT 14.58 1.98 15.95 2.14 ;
+      RECT 7.7 2.32 7.86 3 ;
+      RECT 7.86 2.32 9.785 2.48 ;
+      RECT 10.095 2.32 14.24 2.48 ;
+      RECT 0.35 2.66 1.835 2.82 ;
+      RECT 2.92 2.66 3.08 3 ;
+      RECT 3.08 2.66 4.96 2.82 ;
+      RECT 5.14 2.66 6.28 2.82 ;
+      RECT 6.28 2.66 6.44 3.26 ;
+      RECT 9.29 2.66 10.43 2.82 ;
+      RECT 10.43 2.66 10.59 3.26 ;
+      RECT 10.77 2.66 12.65 2.82 ;
+      RECT 12.65 2.66 12.81 3 ;
+      RECT 13.73 2.66 13.89 3 ;
+      RECT 13.89 2.66 15.935 2.82 ;
+      RECT 5.14 2.82 5.3 3.26 ;
+      RECT 9.29 2.82 9.45 3.26 ;
+      RECT 2.84 3 3.16 3.29 ;
+      RECT 3.92 3 4.24 3.29 ;
+      RECT 5.63 3 5.95 3.29 ;
+      RECT 7.62 3 7.94 3.29 ;
+      RECT 8.7 3 9.02 3.29 ;
+      RECT 9.78 3 10.1 3.29 ;
+      RECT 11.49 3 11.81 3.29 ;
+      RECT 12.57 3 12.89 3.29 ;
+      RECT 13.65 3 13.97 3.29 ;
+      RECT 14.16 3 14.48 3.29 ;
+      RECT 15.87 3 16.19 3.29 ;
     LAYER Metal2 ;
-      RECT 2.81 0.49 3.01 3.29 ;
-      RECT 3.32 0.49 3.52 3.29 ;
-      RECT 7.73 0.49 7.93 3.045 ;
-      RECT 10.49 0.49 10.69 3.29 ;
-      RECT 12.11 0.49 12.31 0.965 ;
-      RECT 13.16 0.49 13.36 3.29 ;
-      RECT 7.22 0.92 7.42 3.045 ;
-      RECT 12.705 0.92 12.905 1.21 ;
-      RECT 11.54 0.965 12.705 1.165 ;
-      RECT 11.54 1.165 11.74 3.29 ;
-      RECT 4.46 1.29 4.66 3.29 ;
-      RECT 9.41 1.66 9.61 3.29 ;
-      RECT 5.54 3 5.74 3.045 ;
-      RECT 6.68 3 6.88 3.045 ;
-      RECT 8.27 3 8.47 3.045 ;
-      RECT 5.54 3.045 7.42 3.245 ;
-      RECT 7.73 3.045 9.41 3.245 ;
-      RECT 5.54 3.245 5.74 3.29 ;
-      RECT 6.68 3.245 6.88 3.29 ;
-      RECT 8.27 3.245 8.47 3.29 ;
+      RECT 1.79 0.49 1.99 1.82 ;
+      RECT 2.9 0.49 3.1 3.29 ;
+      RECT 3.41 0.49 3.61 3.045 ;
+      RECT 4.55 0.49 4.75 0.535 ;
+      RECT 6.26 0.49 6.46 0.78 ;
+      RECT 7.68 0.49 7.88 3.29 ;
+      RECT 8.76 0.49 8.96 3.29 ;
+      RECT 9.27 0.49 9.47 0.535 ;
+      RECT 10.98 0.49 11.18 0.78 ;
+      RECT 12.12 0.49 12.32 3.045 ;
+      RECT 12.63 0.49 12.83 3.29 ;
+      RECT 13.71 0.49 13.91 3.29 ;
+      RECT 14.22 0.49 14.42 3.29 ;
+      RECT 15.93 0.49 16.13 3.29 ;
+      RECT 4.55 0.535 6.26 0.735 ;
+      RECT 9.27 0.535 10.98 0.735 ;
+      RECT 4.55 0.735 4.75 0.78 ;
+      RECT 9.27 0.735 9.47 0.78 ;
+      RECT 0.65 1.575 0.85 1.62 ;
+      RECT 0.65 1.62 1.79 1.82 ;
+      RECT 0.65 1.82 0.85 1.865 ;
+      RECT 1.22 1.82 1.42 3.29 ;
+      RECT 3.98 3 4.18 3.045 ;
+      RECT 5.69 3 5.89 3.29 ;
+      RECT 9.84 3 10.04 3.045 ;
+      RECT 11.55 3 11.75 3.045 ;
+      RECT 3.41 3.045 5.69 3.245 ;
+      RECT 9.84 3.045 12.32 3.245 ;
+      RECT 3.98 3.245 4.18 3.29 ;
+      RECT 9.84 3.245 10.04 3.29 ;
+      RECT 11.55 3.245 11.75 3.29 ;
   END
 END CP3L_X1
 

@@ -1,4 +1,6 @@
 import csv
+import re
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -202,13 +204,95 @@ def test_limits_without_corners_fail(tmp_path):
         spice.corners(path)
 
 
-# ff write check
+# write check at ff, sf and fs
 
 # the passing case is the build itself, which runs the check on the extracted netlist
 def test_fast_write_fails_on_a_short_pulse(tmp_path):
     cell = cells.CELLS["CP3L_X1"]
     with pytest.raises(spice.CharacteriseError, match="fails the pulse write with the ff models"):
-        write_check.fast_write(cell, tmp_path, netlist=CASES / "CP3L_X1_short_chain.spice")
+        write_check.check(cell, tmp_path, netlist=CASES / "CP3L_X1_short_chain.spice")
+
+
+def fake_writes(monkeypatch, logs):
+    """spice.run in place of ngspice, returning the log given for the corner of the deck's models or raising its error."""
+    runs = []
+
+    def run(text, folder, name):
+        corner = re.search(r"^\.lib \S*/cornerMOSlv\.lib mos_(\w+)$", text, re.M)[1]
+        runs.append((corner, Path(folder), text))
+        if isinstance(logs[corner], Exception):
+            raise logs[corner]
+        return logs[corner], 0.0
+
+    monkeypatch.setattr(spice, "run", run)
+    return runs
+
+
+def write_logs(**errors):
+    return {corner: f"pulse write\n\nq_high              =  1.2\nq_error             =  {value}\n" for corner, value in errors.items()}
+
+
+def check_write(tmp_path):
+    return write_check.check(cells.CELLS["CP3L_X1"], tmp_path / "write", netlist=tmp_path / "unused.spice")
+
+
+def test_write_runs_each_corner_in_its_own_folder(tmp_path, monkeypatch):
+    runs = fake_writes(monkeypatch, write_logs(ff=0.002, sf=0.003, fs=0.004))
+    assert check_write(tmp_path) == {"ff": 0.002, "sf": 0.003, "fs": 0.004}
+    assert [(corner, folder) for corner, folder, _ in runs] == [(name, tmp_path / "write" / name) for name in ("ff", "sf", "fs")]
+    decks = {corner: text for corner, _, text in runs}
+    assert ".temp -40" in decks["ff"] and ".param vdd=1.32" in decks["ff"]
+    for corner in ("sf", "fs"):
+        assert f"cornerMOShv.lib mos_{corner}" in decks[corner] and "cornerDIO.lib dio_tt" in decks[corner]
+        assert ".temp 25" in decks[corner] and ".param vdd=1.2\n" in decks[corner]
+
+
+@pytest.mark.parametrize("failing", ["ff", "sf", "fs"])
+def test_write_failing_at_one_corner_stops(tmp_path, monkeypatch, failing):
+    passing = iter([0.03, 0.07])
+    fake_writes(monkeypatch, write_logs(**{corner: 0.4 if corner == failing else next(passing) for corner in ("ff", "sf", "fs")}))
+    with pytest.raises(spice.CharacteriseError, match=rf"fails the pulse write with the {failing} models: q_error ") as raised:
+        check_write(tmp_path)
+    assert str(raised.value).count("with the") == 1
+
+
+@pytest.mark.parametrize("ff, fs", [(0.3, 0.9), (0.9, 0.3)])
+def test_write_failing_at_two_corners_names_both(tmp_path, monkeypatch, ff, fs):
+    fake_writes(monkeypatch, write_logs(ff=ff, sf=0.001, fs=fs))
+    with pytest.raises(spice.CharacteriseError, match=f"with the ff models, with the fs models: q_error ff {ff}, sf 0.001, fs {fs} of VDD"):
+        check_write(tmp_path)
+
+
+def test_write_at_its_limit_passes(tmp_path, monkeypatch):
+    fake_writes(monkeypatch, write_logs(ff=0.01, sf=write_check.LIMIT, fs=0.02))
+    assert check_write(tmp_path)["sf"] == write_check.LIMIT
+
+
+def test_write_just_past_its_limit_fails(tmp_path, monkeypatch):
+    fake_writes(monkeypatch, write_logs(ff=0.01, sf=write_check.LIMIT + 0.0001, fs=0.02))
+    with pytest.raises(spice.CharacteriseError, match="with the sf models"):
+        check_write(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["", "q_error = 0.0.1", "q_error = nan", "q_error = failed", "q_error = 0.01\nq_error = 0.01"])
+def test_write_without_a_single_q_error_fails(tmp_path, monkeypatch, line):
+    logs = write_logs(ff=0.01, fs=0.02) | {"sf": f"pulse write\n\n{line}\n"}
+    fake_writes(monkeypatch, logs)
+    with pytest.raises(spice.CharacteriseError, match=r"write/sf/pulse_write\.sp printed no single q_error"):
+        check_write(tmp_path)
+
+
+def test_write_that_does_not_converge_at_one_corner_stops(tmp_path, monkeypatch):
+    logs = write_logs(ff=0.01, sf=0.01) | {"fs": spice.CharacteriseError("write/fs/pulse_write.sp: timestep too small")}
+    fake_writes(monkeypatch, logs)
+    with pytest.raises(spice.CharacteriseError, match="fs/pulse_write.sp: timestep too small"):
+        check_write(tmp_path)
+
+
+def test_write_without_its_bench_fails(tmp_path, monkeypatch):
+    fake_writes(monkeypatch, write_logs(ff=0.01, sf=0.01, fs=0.01))
+    with pytest.raises(spice.CharacteriseError, match="nokit_write.sp is missing"):
+        write_check.check(cells.CELLS["CP3L_X1"], tmp_path, netlist=tmp_path / "unused.spice", bench=tmp_path / "nokit_write.sp")
 
 
 # cross-checks of the energy and capacitance methods on a known capacitor
@@ -322,23 +406,28 @@ def test_generator_load_axis_ends_at_its_limit():
 # bits of a bank searched together
 
 class Boundaries(groups.Cell):
-    """A bank whose trials are judged by a setup and hold boundary per bit in place of ngspice."""
+    """A register whose trials are judged by a setup and hold boundary per bit in place of ngspice."""
 
-    def __init__(self, boundaries):
-        super().__init__(cells.CELLS["CSP3L_B4_X1"], spice.corners()["tt"], Path("unused"), None, netlist=Path("unused.spice"))
-        self.boundaries = boundaries
+    def __init__(self, boundaries, name="CSP3L_B4_X1", window=300 * PS, dq=None):
+        super().__init__(cells.CELLS[name], spice.corners()["tt"], Path("unused"), None, netlist=Path("unused.spice"))
+        self.boundaries, self.window, self.dq = boundaries, window, dq
+        self.searched = Counter()
 
     def constraint_trial(self, clock_slew, data_slew, kind, edge, offsets, race="write"):
         trial = super().constraint_trial(clock_slew, data_slew, kind, edge, offsets, race)
-        trial.kind = kind
+        trial.kind, trial.search = kind, (data_slew, clock_slew, kind, edge, race)
         return trial
 
     def run_split(self, group, trials, parts):
         self.trials += len(trials)
+        self.searched.update(trial.search for trial in trials)
         return [self.value(trial) for trial in trials]
 
     def value(self, trial):
-        value = {"window_end": groups.EDGE_B + 300 * PS} if trial.kind == "window" else {}
+        value = {}
+        if trial.kind == "window":
+            value["window_end"] = groups.EDGE_B + self.window
+            value |= {f"reset{index}": groups.EDGE_B + groups.HIGH + 100 * PS for index in range(len(self.cell.reset))}
         for bit, (_, _, _, _, tag) in enumerate(self.bits):
             setup, hold = self.boundaries[bit]
             passed = {"setup": groups.EDGE_B - trial.d_times[bit] >= setup, "hold": trial.d_times[bit] - groups.EDGE_B >= hold}
@@ -347,7 +436,7 @@ class Boundaries(groups.Cell):
             if f"q_far{tag}" in trial.names():
                 value[f"q_far{tag}"] = value[f"q_end{tag}"]
             elif bit_value == trial.final:
-                value[f"q_time{tag}"] = groups.EDGE_B + 100 * PS
+                value[f"q_time{tag}"] = groups.EDGE_B + 100 * PS if self.dq is None else trial.d_times[bit] + self.dq
         return value
 
 
@@ -366,6 +455,40 @@ def test_bank_bits_find_their_own_boundaries(order):
                 assert all(hold <= value <= hold + BRACKET / 2 ** (STEPS - 3) for value in row)
     # the bank costs the trials of one register: 12 references, 16 searches of up to 8 and a hold after a write per hold
     assert work.trials <= 12 + 16 * 8 + 8
+
+
+# hold bracket of a cycle without a write
+
+def test_hold_bracket_starts_at_the_window_end():
+    starts = groups.brackets(480 * PS, 150 * PS, 230 * PS)
+    assert starts["hold"] == ("quiet", 480 * PS, None)
+    assert starts["setup"] == ("write", pytest.approx(-80 * PS), 230 * PS)
+
+
+# a D-Q of 150 ps puts the window end less the D-Q two moves from a hold 40 ps inside the window
+def register_constraints(hold, window):
+    work = Boundaries([(-100 * PS, hold)], "CP3L_X1", window, dq=150 * PS)
+    clkq = {name: [[100 * PS] * len(groups.LOADS) for _ in groups.SLEWS] for name in ("cell_rise", "cell_fall")}
+    tables, _, _ = work.constraints([(clkq, None)])
+    return tables[0]["hold"], work.searched
+
+
+# a hold 40 ps inside the window, 40 ps past its end, and just inside the last move
+@pytest.mark.parametrize("inside, moves", [(40 * PS, 1), (-40 * PS, 1), (BRACKET / 2 + MOVES * BRACKET - 0.5 * PS, MOVES)])
+def test_hold_bracket_moves_from_the_window_end(inside, moves):
+    window = 480 * PS
+    holds, searched = register_constraints(window - inside, window)
+    for edge in ("rise", "fall"):
+        for row in holds[edge]:
+            assert all(window - inside <= value <= window - inside + BRACKET / 2 ** (STEPS - moves) for value in row)
+    quiet = [count for (_, _, kind, _, race), count in searched.items() if (kind, race) == ("hold", "quiet")]
+    assert len(quiet) == 8 and max(quiet) <= 2 + STEPS
+
+
+def test_hold_just_past_the_last_move_stops():
+    window = 480 * PS
+    with pytest.raises(spice.CharacteriseError, match=r"CP3L_X1 tt hold \(quiet\) \w+ at clock slew .* both ends pass"):
+        register_constraints(window - BRACKET / 2 - MOVES * BRACKET - 0.5 * PS, window)
 
 
 # inner nodes for the leakage states
@@ -457,3 +580,24 @@ def test_skew_takes_the_least_and_greatest_in_either_order(skews):
     # four latches on each net, with none or the bench's wire
     assert {round(loads["p"] * 1e15, 2) for loads in work.loads} == {13.2, 25.7}
     assert {round(loads["pn"] * 1e15, 2) for loads in work.loads} == {13.6, 26.1}
+
+
+# cell area from the built LEF
+
+def test_area_reads_the_built_lef(tmp_path):
+    cell = cells.CELLS["CP3L_X1"]
+    folder = tmp_path / "build" / "lef"
+    folder.mkdir(parents=True)
+    (folder / "CP3L_X1.lef").write_text("MACRO CP3L_X1\n  SIZE 16.32 BY 3.78 ;\nEND CP3L_X1\n")
+    assert cell.area(tmp_path) == 61.6896
+
+
+def test_area_of_a_missing_or_garbled_lef_fails(tmp_path):
+    cell = cells.CELLS["CP3L_X1"]
+    with pytest.raises(spice.CharacteriseError, match="is missing"):
+        cell.area(tmp_path)
+    folder = tmp_path / "build" / "lef"
+    folder.mkdir(parents=True)
+    (folder / "CP3L_X1.lef").write_text("MACRO CP3L_X1\n  SIZE 16.32 3.78 ;\nEND CP3L_X1\n")
+    with pytest.raises(spice.CharacteriseError, match="has no SIZE"):
+        cell.area(tmp_path)

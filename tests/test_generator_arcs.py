@@ -60,7 +60,7 @@ def test_generator_arcs_against_ngspice(tmp_path, name):
     path, netlist = built_library(corner), spice.ROOT / "build" / "extracted" / f"{CELL}.spice"
     for needed in (path, netlist):
         if not needed.is_file():
-            pytest.fail(f"{needed} is missing, run make characterise first")
+            pytest.fail(f"{needed} is missing, run make first")
     table, loads = library_pulse(path)
     log, _ = spice.run(deck(corner, netlist, loads), tmp_path, "pulse", timeout=300)
     wrong = differences(table, simulated(log))

@@ -121,6 +121,16 @@ def test_pitch_takes_the_wider_row_in_either_order():
     assert pitches[0] == pitches[1] == 65 + 140 + 160 + 140 + 65
 
 
+def test_spread_widens_only_the_named_gap():
+    columns = [Column(Gate(name, 150), Gate(name, 150)) for name in "ABC"]
+    rows = inverter_rows(["Y", "VDD", "Z", "VDD"], ["Y", "VSS", "Z", "VSS"])
+    plain = stack.place(columns, rows, keep={"Y", "Z", "VDD", "VSS"})
+    spread = stack.place(columns, rows, keep={"Y", "Z", "VDD", "VSS"}, spread={2: 340})
+    assert spread.x[1] - spread.x[0] == plain.x[1] - plain.x[0]
+    assert spread.x[2] - spread.x[1] == plain.x[2] - plain.x[1] + 340
+    assert spread.width >= plain.width + 340 - template.SITE
+
+
 def test_series_node_needs_equal_widths():
     columns = [Column(Gate("A", 300), Gate("A", 300)), Column(Gate("B", 300), Gate("B", 500))]
     with pytest.raises(ValueError, match="series node"):
@@ -169,14 +179,14 @@ def test_area_just_inside_and_just_past_the_tolerance():
 
 def test_swapped_drain_and_source_still_match():
     _, placement = cp3l.build()
-    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
-    swapped = "XN1 VSS CLK clk_n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u"
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.05625p ps=0.635u"
+    swapped = "XN1 VSS CLK clk_n VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05625p pd=0.635u as=0.1005p ps=1.34u"
     assert schematic.compare(schematic_with(line, swapped), placement) == []
 
 
 def test_missing_extra_and_resized_devices_fail():
     _, placement = cp3l.build()
-    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.05625p ps=0.635u"
     missing = schematic.compare(schematic_with(line + "\n", ""), placement)
     assert missing == ["the columns have a sg13_lv_nmos with gate CLK, w 150 nm and ends VSS clk_n that the schematic lacks"]
     extra = schematic.compare(schematic_with(line, line + "\n" + line.replace("XN1", "XN99")), placement)
@@ -186,7 +196,7 @@ def test_missing_extra_and_resized_devices_fail():
 
 
 def test_garbled_or_incomplete_lines_stop():
-    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u"
+    line = "XN1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.05625p ps=0.635u"
     for broken, message in ((line.replace(" pd=1.34u", ""), "XN1 has no pd"),
                             (line.replace("ad=0.1005p", "ad=0.1005"), "ad=0.1005 is not a number"),
                             (line.replace("XN1 clk_n", "XN1clk_n"), "line 4 is not a device line")):

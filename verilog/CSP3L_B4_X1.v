@@ -40,7 +40,7 @@ module CSP3L_B4_X1_bit0 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44652, 0.38926);
-        $setuphold(posedge CLK, D, -0.098988, 0.840757, notifier, , , delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, D, -0.098988, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module CSP3L_B4_X1_bit1 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44652, 0.38915);
-        $setuphold(posedge CLK, D, -0.098904, 0.840774, notifier, , , delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, D, -0.098904, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
@@ -88,7 +88,7 @@ module CSP3L_B4_X1_bit2 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.4462, 0.38935);
-        $setuphold(posedge CLK, D, -0.099108, 0.840875, notifier, , , delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, D, -0.099108, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
@@ -112,7 +112,7 @@ module CSP3L_B4_X1_bit3 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44653, 0.38926);
-        $setuphold(posedge CLK, D, -0.09899, 0.840728, notifier, , , delayed_CLK, delayed_D);
+        $setuphold(posedge CLK, D, -0.09899, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine

@@ -4,69 +4,74 @@ from ..stack import Column, Gate, Row
 PORTS = ("Q", "CLK", "D", "VDD", "VSS")
 DIRECTIONS = {"Q": "OUTPUT", "CLK": "INPUT", "D": "INPUT"}
 
-# horizontal metal1 tracks across the channel. The lowest passes over the write stacks but cannot
-# take their gate contacts. T3 carries CLK and stands further from its neighbours than the pitch,
-# because coupling on CLK is paid in every cycle.
-T0, T1, T2, T3, T4 = 1065, 1435, 1805, 2265, 2715
+# six horizontal metal1 tracks across the channel, each 180 nm from the contacts of the rows and from its
+# neighbours. No via sits on a track: drains reach a track through metal1 from one row and through a
+# metal2 strap from the other, so the tracks can be this close.
+T0, T1, T2, T3, T4, T5 = 1040, 1380, 1720, 2060, 2400, 2740
 PIN = 330
 STACK = 500
+# the break between the rise stack and the data inverter is widened so that the D pin fits between
+# its two pmos contacts
+SPREAD = {10: 340}
+# gate contacts move along their track until they clear the metal1 of a drain beside their column
+CLEARANCE = rules.M1_WIDTH // 2 + rules.CONT // 2 + rules.M1_ENDCAP + rules.M1_SPACE
+# gate contacts moved further along their track, past a taller neighbour's diffusion or a neighbouring pad
+NUDGE = {(1, T0): -40, (2, T1): -90, (2, T5): 100, (4, T0): 100, (20, T3): 20, (21, T5): 60}
 
 
 def columns():
     g = Gate
     return [
-        # delay chain
-        Column(g("clk_n", 150), g("clk_n", 150)),
-        *[Column(g("clk_n", 150), g("clk_delay", 150)) for _ in range(4)],
-        Column(g("clk_delay", 150), g("clk_delay", 150)),
-        # clock and data inverters
-        Column(g("CLK", 150), g("CLK", 150)),
-        Column(g("D", 300), g("D", 150)),
-        # fall write stack, fall_n low while the window is open, Q high and D low
-        Column(g("data_n", 150), g("data_n", STACK)),
-        Column(g("qd", 150), g("qd", STACK)),
-        Column(g("clk_delay_n", 150), g("clk_delay_n", STACK)),
-        Column(g("CLK", 150), g("CLK", STACK)),
-        # rise write stack, s low while the window is open, Q low and D high
-        Column(g("CLK", 150), g("CLK", STACK)),
-        Column(g("D", 150), g("D", STACK)),
-        Column(g("clk_delay_n", 150), g("clk_delay_n", STACK)),
-        Column(g("qb", 150), g("qb", STACK)),
-        # r driver
-        Column(g("fall_n", 800), g("fall_n", 300)),
-        # output, keeper and qb
+        # qb inverter and output group
+        Column(g("Q", 500), g("Q", 300)),
         Column(g("s", 1120), g("s", 150)),
         Column(g("qb", 150), g("qb", 150)),
         Column(g("r", 150), g("r", 740)),
-        Column(g("Q", 500), g("Q", 300)),
-        # qd
+        # s_b inverter
+        Column(g("s", 150), g("s", 150)),
+        # rise stack and its hold, s low in the window while Q is 0 and D is 1, then until qb falls
+        Column(g("CLK", 150), g("CLK", STACK)),
+        Column(g("qb", 150), g("qb", STACK)),
+        Column(g("s_b", 150), g("s_b", 150)),
+        Column(g("clk_delay_n", 150), g("clk_delay_n", STACK)),
+        Column(g("D", 150), g("D", STACK)),
+        # data and qd inverters
+        Column(g("D", 300), g("D", 150)),
         Column(g("qb", 300), g("qb", 150)),
+        # fall stack and its hold, fall_n low in the window while Q is 1 and D is 0, then until qd falls
+        Column(g("data_n", 150), g("data_n", STACK)),
+        Column(g("clk_delay_n", 150), g("clk_delay_n", STACK)),
+        Column(g("r", 150), g("r", 150)),
+        Column(g("qd", 150), g("qd", STACK)),
+        Column(g("CLK", 150), g("CLK", STACK)),
+        # r inverter, clock inverter and the two delay stages of two devices
+        Column(g("fall_n", 1120), g("fall_n", 300)),
+        Column(g("CLK", 150), g("CLK", 150)),
+        Column(g("clk_delay", 150), g("clk_delay", 150)),
+        Column(g("clk_n", 150), g("clk_delay", 150)),
+        Column(g("clk_n", 150), g("clk_n", 150)),
     ]
 
 
 def rows():
-    p = ["clk_delay", "rise_stack1", "rise_stack2", "rise_stack3", "rise_stack4", "VDD", ("clk_delay_n", "clk_n"), "VDD",
-         ("data_n", "VDD"), "fall_n", "VDD", "fall_n", "VDD", "s", "VDD", "s", "VDD",
-         ("r", "VDD"), "Q", "keep_up", "VDD", ("qb", "VDD"), "qd"]
-    n = ["clk_delay", "VSS", "fall_stack4", "fall_stack3", "fall_stack2", "fall_stack1", ("clk_delay_n", "clk_n"), "VSS",
-         ("data_n", "VSS"), "fall_3", "fall_2", "fall_1", ("fall_n", "s"), "rise_1", "rise_2", "rise_3", "VSS",
-         ("r", "VSS"), "keep_down", "Q", "VSS", ("qb", "VSS"), "qd"]
+    p = ["qb", "VDD", "Q", "keep_up", "VDD", ("s_b", "VDD"), "s", "VDD", "rise_pu", "s", ("rise_pu", "VDD"), ("data_n", "VDD"),
+         ("qd", "fall_pu"), "fall_n", "fall_pu", "VDD", "fall_n", ("VDD", "r"), "VDD", ("clk_n", "clk_delay_n"), "VDD", "rise_stack", "clk_delay"]
+    n = ["qb", "VSS", "keep_down", "Q", "VSS", ("s_b", "s"), "rise_1", "rise_2", "VSS", "rise_3", ("rise_2", "VSS"), ("data_n", "VSS"),
+         ("qd", "fall_2"), "fall_3", "VSS", "fall_2", "fall_1", ("fall_n", "r"), "VSS", ("clk_n", "clk_delay_n"), "fall_stack", "VSS", "clk_delay"]
     return {"p": Row("p", p), "n": Row("n", n)}
 
 
 def route(drawing, placement):
     x = placement.x
-    half = rules.POLY_WIDTH // 2
+    verticals = []
+    tracks = []
 
     def at(kind, gap, side=None):
         position, ys, net = placement.contact(kind, gap, side)
         return position, ys[0]
 
-    def gate(index, y, offset=0):
-        wire.gate_contact(drawing, x[index], y, placement.columns[index].n.net, offset)
-
     def via(net, point):
-        """A via on a diffusion contact, set towards the rail so that a track clears it, with metal1 enough for M1.d."""
+        """A via on a diffusion contact with metal1 enough for M1.d, 15 nm towards the rail."""
         if point[1] > template.HEIGHT // 2:
             y = point[1] + 15
             wire.via1(drawing, point[0], y, net)
@@ -77,23 +82,45 @@ def route(drawing, placement):
             drawing.box("Metal1", point[0] - 130, 420, point[0] + 130, 780, net)
         return point[0], y
 
-    def track_via(net, position, y):
-        wire.via1(drawing, position, y, net, vertical_m1=False)
-
-    def strap(net, top, bottom, track):
-        """Join a pmos and an nmos drain at one gap through metal2, and drop it on a track."""
-        metal2(net, [via(net, bottom), via(net, top)])
-        track_via(net, top[0], track)
-
     def metal1(net, points):
         wire.path(drawing, "Metal1", net, points)
 
     def metal2(net, points):
         wire.path(drawing, "Metal2", net, points)
 
-    def pin(net, x0, y0, x1, y1):
-        drawing.box("Metal1", x0, y0, x1, y1, net)
-        drawing.pin("Metal1", x0, y0, x1, y1, net)
+    def vertical(net, position, y0, y1):
+        metal1(net, [(position, y0), (position, y1)])
+        verticals.append((net, position, min(y0, y1), max(y0, y1)))
+
+    def drop(net, kind, gap, track, side=None):
+        """Metal1 from a diffusion contact straight to a track."""
+        point = at(kind, gap, side)
+        vertical(net, point[0], point[1], track)
+        return point[0]
+
+    def strap(net, gap, side=None):
+        """Join the pmos and nmos drains at one gap through metal2."""
+        metal2(net, [via(net, at("n", gap, side)), via(net, at("p", gap, side))])
+
+    def plane(net, gap, side, drains):
+        """The nmos drain strapped up to metal2 over the pmos row, which joins the pmos drains."""
+        bottom = via(net, at("n", gap, side))
+        tops = [via(net, at("p", index)) for index in drains]
+        ends = [bottom[0], *[top[0] for top in tops]]
+        metal2(net, [bottom, (bottom[0], tops[0][1])])
+        metal2(net, [(min(ends), tops[0][1]), (max(ends), tops[0][1])])
+
+    def jumper(net, left, right):
+        """Metal2 over the nmos row between two contacts of a stack's inner node."""
+        metal2(net, [via(net, at("n", *left)), via(net, at("n", *right))])
+
+    def pin(net, position, y):
+        drawing.box("Metal1", position - PIN // 2, y - PIN // 2, position + PIN // 2, y + PIN // 2, net)
+        drawing.pin("Metal1", position - PIN // 2, y - PIN // 2, position + PIN // 2, y + PIN // 2, net)
+
+    def run(net, y, *ends):
+        """A track between drains, splits and gate contacts; a gate contact is ("gate", column)."""
+        tracks.append((net, y, ends))
 
     # rails
     for found in placement.contacts.values():
@@ -103,117 +130,140 @@ def route(drawing, placement):
             elif net == "VSS":
                 metal1(net, [(position, ys[-1]), (position, template.RAIL[1])])
 
-    # full columns and the chain's gate bars
     stack.join_columns(drawing, placement)
-    bottom, top = 2780, 2910
-    drawing.box("GatPoly", x[0] - half, bottom, x[4] + half, top, "clk_n")
-    for index in range(1, 5):
-        drawing.box("GatPoly", x[index] - half, bottom, x[index] + half, placement.channel("p", index)[0], "clk_n")
-    bottom, top = 870, 1000
-    drawing.box("GatPoly", x[1] - half, bottom, x[5] + half, top, "clk_delay")
-    for index in range(1, 5):
-        drawing.box("GatPoly", x[index] - half, placement.channel("n", index)[1], x[index] + half, top, "clk_delay")
 
-    # clk_delay: the chain's first stage out at the cell edge, back to the second stage
-    top, bottom = at("p", 0), at("n", 0)
-    metal1("clk_delay", [bottom, top])
-    gate(5, T1)
-    wire.track(drawing, "clk_delay", T1, top[0], x[5])
+    # qb: out at the left edge, to the keeper on T5, the rise stack on T1 and the qd inverter on T0
+    edge = at("n", 0)[0]
+    vertical("qb", edge, at("n", 0)[1], at("p", 0)[1])
+    split = at("p", 7)[0] + 140
+    vertical("qb", split, T0, T1)
+    run("qb", T5, edge, ("gate", 2))
+    run("qb", T1, ("gate", 2), ("gate", 6), split)
+    run("qb", T0, split, ("gate", 11))
 
-    # clk_n
-    top, bottom = at("p", 6, "right"), at("n", 6, "right")
-    strap("clk_n", top, bottom, T0)
-    metal1("clk_n", [bottom, (bottom[0], T0)])
-    gate(0, T0, 110)
-    wire.track(drawing, "clk_n", T0, x[0] + 110, top[0])
+    # s: the stack end strapped to the pull-ups over the pmos row, and on T0 to the output and s_b gates
+    plane("s", 5, "right", [6, 9])
+    run("s", T0, ("gate", 1), ("gate", 4), drop("s", "n", 5, T0, "right"))
 
-    # clk_delay_n to both write stacks
-    top = at("p", 6, "left")
-    strap("clk_delay_n", top, at("n", 6, "left"), T4)
-    gate(10, T4)
-    gate(14, T4)
-    wire.track(drawing, "clk_delay_n", T4, top[0], x[14])
+    # s_b to the rise hold on T5
+    strap("s_b", 5, "left")
+    run("s_b", T5, drop("s_b", "p", 5, T5, "left"), ("gate", 7))
 
-    # D and CLK: pins over the chain's pmos stack, which has no contacts to clear
-    drop = x[2] - 45
-    pin("D", drop - PIN // 2, 3000, drop + PIN // 2, 3000 + PIN)
-    metal1("D", [(drop, 3000), (drop, T2)])
-    gate(7, T2)
-    gate(13, T2)
-    wire.track(drawing, "D", T2, drop, x[13])
-    drop = x[4] - 155
-    pin("CLK", drop - PIN // 2, 3000, drop + PIN // 2, 3000 + PIN)
-    metal1("CLK", [(drop, 3000), (drop, T3)])
-    gate(6, T3)
-    gate(11, T3)
-    gate(12, T3)
-    wire.track(drawing, "CLK", T3, drop, x[12])
+    # rise_pu on T5 and rise_2 on metal2
+    run("rise_pu", T5, drop("rise_pu", "p", 8, T5), drop("rise_pu", "p", 10, T5, "left"))
+    jumper("rise_2", (7,), (10, "left"))
 
-    # data_n
-    top, bottom = at("p", 8, "left"), at("n", 8, "left")
-    top = via("data_n", top)
-    metal2("data_n", [top, (top[0], T1)])
-    track_via("data_n", top[0], T1)
-    metal1("data_n", [bottom, (bottom[0], T1)])
-    gate(8, T1)
-    wire.track(drawing, "data_n", T1, top[0], x[8])
+    # D: the pin in the pmos row between the rise stack and the data inverter, down to T5
+    position = wire.snap((at("p", 10, "left")[0] + at("p", 10, "right")[0]) / 2)
+    pin("D", position, 3000 + PIN // 2)
+    vertical("D", position, 3000, T5)
+    run("D", T5, position, ("gate", 10))
+    # the two D gates are joined below the nmos row
+    top = template.N_BOTTOM - rules.POLY_ACTIVE_SPACE - 10
+    drawing.box("GatPoly", x[9] - rules.POLY_WIDTH // 2, top - rules.POLY_WIDTH, x[10] + rules.POLY_WIDTH // 2, top, "D")
+    for index in (9, 10):
+        drawing.box("GatPoly", x[index] - rules.POLY_WIDTH // 2, top - rules.POLY_WIDTH, x[index] + rules.POLY_WIDTH // 2,
+                    template.N_BOTTOM, "D")
 
-    # fall_n: pmos drains through metal2 over the row, the stack end below the channel
-    first, second, bottom = at("p", 9), at("p", 11), at("n", 12, "left")
-    first = via("fall_n", first)
-    via("fall_n", second)
-    metal2("fall_n", [first, (bottom[0], first[1]), (bottom[0], T0)])
-    track_via("fall_n", bottom[0], T0)
-    metal1("fall_n", [bottom, (bottom[0], T0)])
-    gate(16, T0, 140)
-    wire.track(drawing, "fall_n", T0, bottom[0], x[16] + 140)
+    # data_n to the fall stack on T4
+    strap("data_n", 11, "left")
+    run("data_n", T4, drop("data_n", "p", 11, T4, "left"), ("gate", 12))
 
-    # s: the stack end and the pmos drains through metal2, down to a track at the far drain
-    bottom, first, second = at("n", 12, "right"), at("p", 13), at("p", 15)
-    bottom = via("s", bottom)
-    first = via("s", first)
-    second = via("s", second)
-    metal2("s", [bottom, (bottom[0], first[1]), second, (second[0], T2)])
-    track_via("s", second[0], T2)
-    gate(17, T2)
-    wire.track(drawing, "s", T2, second[0], x[17])
+    # qd to the fall stack on T0, then T1
+    strap("qd", 12, "left")
+    split = at("p", 14)[0] + 140
+    vertical("qd", split, T0, T1)
+    run("qd", T0, drop("qd", "n", 12, T0, "left"), split)
+    run("qd", T1, split, ("gate", 15))
 
-    # r
-    top = at("p", 17, "left")
-    strap("r", top, at("n", 17, "left"), T3)
-    gate(19, T3, 100)
-    wire.track(drawing, "r", T3, top[0], x[19] + 100)
+    # fall_pu on T5 and fall_2 on metal2
+    run("fall_pu", T5, drop("fall_pu", "p", 12, T5, "right"), drop("fall_pu", "p", 14, T5))
+    jumper("fall_2", (12, "right"), (15,))
 
-    # Q: pin beside the output nmos drain, joined to the pmos drain and the qb inverter through metal2
-    top, bottom = at("p", 18), at("n", 19)
-    top, low = via("Q", top), via("Q", bottom)
-    turn = x[20] - 200
-    metal2("Q", [top, (top[0], T0), (turn, T0)])
-    metal2("Q", [low, (low[0], T0)])
-    track_via("Q", turn, T0)
-    gate(20, T0, 200)
-    wire.track(drawing, "Q", T0, turn, x[20] + 200)
-    pin("Q", bottom[0] - 80 - 2 * PIN // 2 - 100, 400, bottom[0] - 80, 400 + PIN)
+    # fall_n: the stack end strapped to the pull-ups over the pmos row, and on T0 to the r inverter
+    plane("fall_n", 17, "left", [13, 16])
+    run("fall_n", T0, drop("fall_n", "n", 17, T0, "left"), ("gate", 17))
 
-    # qb to the keeper, the qd inverter and the rise stack, whose gate contact sits low to clear the r driver
-    top = at("p", 21, "left")
-    strap("qb", top, at("n", 21, "left"), T4)
-    gate(15, T3, -50)
-    metal1("qb", [(x[15] - 50, T3), (x[15] - 50, T4)])
-    gate(18, T4, 140)
-    gate(21, T4, -105)
-    wire.track(drawing, "qb", T4, x[15] - 50, x[21] - 105)
+    # r to the fall hold and the output on T2, by way of T5 and the hold's gate
+    strap("r", 17, "right")
+    run("r", T5, ("gate", 14), drop("r", "p", 17, T5, "right"))
+    run("r", T2, ("gate", 3), ("gate", 14))
 
-    # qd from the far end to the fall stack
-    edge = at("p", 22)
-    metal1("qd", [at("n", 22), edge])
-    gate(9, T1)
-    wire.track(drawing, "qd", T1, x[9], edge[0])
+    # clk_delay_n to both stacks, T4 then T1
+    strap("clk_delay_n", 19, "right")
+    run("clk_delay_n", T4, ("gate", 13), drop("clk_delay_n", "n", 19, T4, "right"))
+    run("clk_delay_n", T1, ("gate", 8), ("gate", 13))
+
+    # clk_n to the first stage on T5, clk_delay back to the second stage on T3
+    strap("clk_n", 19, "left")
+    run("clk_n", T5, drop("clk_n", "p", 19, T5, "left"), ("gate", 20), ("gate", 21))
+    strap("clk_delay", 22)
+    run("clk_delay", T3, ("gate", 19), ("gate", 20), drop("clk_delay", "n", 22, T3))
+
+    # CLK: the pin on T2 beside the clock inverter, T3 across both stacks
+    pin("CLK", x[18] - 340, T2)
+    run("CLK", T2, ("gate", 16), ("gate", 18))
+    run("CLK", T3, ("gate", 5), ("gate", 16))
+
+    # Q: both drains to metal2 at T2, to the qb gate and the pin beside it
+    top, bottom = via("Q", at("p", 2)), via("Q", at("n", 3))
+    landing = x[0] + 225
+    metal2("Q", [top, (top[0], T2)])
+    metal2("Q", [bottom, (bottom[0], T2)])
+    metal2("Q", [(landing, T2), (bottom[0], T2)])
+    wire.via1(drawing, landing, T2, "Q", vertical_m1=False)
+    pin("Q", landing, T2)
+    run("Q", T2, ("gate", 0), landing)
+
+    # gate contacts, each moved along its track away from the drain metal beside its column and from the
+    # taller diffusion of a neighbour
+    def contact(index, y, net):
+        offset = 0
+        for other, position, low, high in verticals:
+            distance = position - x[index]
+            if other != net and low - rules.M1_WIDTH < y < high + rules.M1_WIDTH and abs(distance) < CLEARANCE:
+                offset += -(CLEARANCE - abs(distance)) if distance > 0 else CLEARANCE - abs(distance)
+        offset += NUDGE.get((index, y), 0)
+        return x[index] + rules.GRID * round(offset / rules.GRID)
+
+    placed, owners = {}, {}
+    for net, y, ends in tracks:
+        points = []
+        for end in ends:
+            if isinstance(end, tuple):
+                owners[end[1], y] = net
+                position = placed.setdefault((end[1], y), contact(end[1], y, net))
+                points.append(position)
+            else:
+                points.append(end)
+        wire.track(drawing, net, y, min(points), max(points))
+    pads = {}
+    for (index, y), position in placed.items():
+        column = placement.columns[index]
+        net = owners[index, y]
+        wire.gate_contact(drawing, x[index], y, net, position - x[index])
+        pads.setdefault(index, []).append(y)
+        # a column whose two gates differ takes its poly from the channel to the pad
+        if column.p.net != column.n.net:
+            half = rules.POLY_WIDTH // 2
+            if net == column.n.net:
+                drawing.box("GatPoly", x[index] - half, placement.channel("n", index)[1], x[index] + half, y, net)
+            else:
+                drawing.box("GatPoly", x[index] - half, y, x[index] + half, placement.channel("p", index)[0], net)
+    # pads on neighbouring tracks of one column are joined where they face each other, so that no notch opens
+    half = rules.CONT // 2 + rules.CONT_POLY_ENCLOSURE
+    for index, ys in pads.items():
+        ys = sorted(ys)
+        for low, high in zip(ys, ys[1:]):
+            left = max(placed[index, low], placed[index, high]) - half
+            right = min(placed[index, low], placed[index, high]) + half
+            if high - low < 2 * half + rules.POLY_SPACE and right > left:
+                drawing.box("GatPoly", left, low + half, right, high - half, owners[index, low])
 
 
 def build(name="CP3L_X1"):
     drawing = wire.Drawing(name)
-    placement = stack.place(columns(), rows(), keep=set(PORTS))
+    placement = stack.place(columns(), rows(), keep=set(PORTS), spread=SPREAD)
     template.draw(drawing, placement.width)
     stack.draw(drawing, placement)
     route(drawing, placement)

@@ -15,17 +15,26 @@ CP3L_X1 is a pulsed latch with its own conditional pulse generator. CSP3L_X1 is 
 
 ## Building and testing
 
-On a fresh machine, three commands build and check the library.
+On a fresh machine, two commands build and check the library.
 
     make
-    make characterise
     make test
 
 `make` creates a Python 3.12 virtual environment in .venv with uv, installs the packages from PyPI and builds every view into build/. The environment holds gdsfactory 9.51 and ihp-gdsfactory 2.0.1. The latter is installed with `--no-deps` because the generator only reads its layer map. uv does not download an interpreter, so Python 3.12 must already be on the machine. If it is not found on PATH or through pyenv, name it with `make PYTHON=/path/to/python3.12`.
 
-`make characterise` extracts each cell with `signoff extract`, characterises the extracted netlist with ngspice at tt and ss and writes the Liberty files to build/lib and the Verilog models to build/verilog. It runs one deck per core, and CI prints the time that it takes on two cores. doc/characterisation.rst describes the method.
+`make` runs three targets in turn, and each can be run alone.
 
-`make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
+| Target | Builds |
+|---|---|
+| `make layout` | GDS, LEF and the columns' netlists, with `python -m layout build` |
+| `make extract` | build/extracted, one netlist per cell from `signoff extract` |
+| `make characterise` | Liberty files at tt and ss in build/lib and Verilog models in build/verilog, from the extracted netlists |
+
+The characteriser runs one ngspice deck per core and prints, for each cell and corner, its trials, processor time and elapsed time. doc/characterisation.rst describes the method. CI runs `make layout extract` and `make characterise` as stages of their own and prints the time of each, beside the number of cores.
+
+`make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`, and prints the time of each. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
+
+The sign-off prints the time of each check, and its report, build/signoff/ppl_sg13g2/report.json, holds the same seconds. It records no time per cell, so CI prints the seconds of each check from the report after the test stage.
 
 After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
 
