@@ -53,18 +53,18 @@ XP15 s clk_delay_n rise_pu VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0555p pd=0.74u 
 XP16 rise_pu s_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0555p pd=0.74u as=0.0555p ps=0.74u
 
 * s_b driver
-XN17 s_b s VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.14215p ps=0.885u
+XN17 s_b s VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.17175p ps=0.965u
 XP17 s_b s VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u
 
 * push-pull output
-XN18 Q r VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.13105p pd=1.445u as=0.14215p ps=1.475u
+XN18 Q r VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.15825p pd=1.685u as=0.17175p ps=1.715u
 XP18 Q s VDD VDD sg13_lv_pmos w=1.12u l=0.13u ad=0.19565p pd=2.015u as=0.2079p ps=1.84u
 
 * keeper, off while its own side is written
 XP19 Q qb keep_up VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.19565p pd=1.045u as=0.03075p ps=0.56u
 XP20 keep_up r VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.03075p pd=0.56u as=0.0555p ps=0.74u
 XN19 keep_down s VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.03075p pd=0.56u as=0.05625p ps=0.635u
-XN20 Q qb keep_down VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.13105p pd=0.855u as=0.03075p ps=0.56u
+XN20 Q qb keep_down VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.15825p pd=0.935u as=0.03075p ps=0.56u
 
 * qb and qd
 XN21 qb Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.05625p ps=0.785u

@@ -26,7 +26,7 @@ def columns():
         Column(g("Q", 500), g("Q", 300)),
         Column(g("s", 1120), g("s", 150)),
         Column(g("qb", 150), g("qb", 150)),
-        Column(g("r", 150), g("r", 740)),
+        Column(g("r", 150), g("r", 900)),
         # s_b inverter
         Column(g("s", 150), g("s", 150)),
         # rise stack and its hold, s low in the window while Q is 0 and D is 1, then until qb falls
