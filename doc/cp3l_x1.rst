@@ -44,7 +44,7 @@ Each side of the output has one write stack of four NMOS of 0.5 um in series. CL
    * - fall_n
      - qd is high (Q is 1) and data_n is high (D is 0)
      - qd falls or CLK falls, through the hold gated by r
-     - the r inverter of 1.12 um and 0.3 um, whose output gates the 0.74 um output NMOS
+     - the r inverter of 1.12 um and 0.3 um, whose output gates the 0.9 um output NMOS
    * - s
      - qb is high (Q is 0) and D is high
      - qb falls or CLK falls, through the hold gated by s_b

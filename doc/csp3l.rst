@@ -56,7 +56,7 @@ The chain has four devices a stage where CP3L_X1 has five, because the generator
 Latch
 -----
 
-cells/CSP3L_X1.spice has the push-pull output stage and the keeper of CP3L_X1, with the 0.74 um output NMOS gated by r and the 1.12 um output PMOS gated by s. Two transmission gates of 0.5 um devices take the pulse into the latch under the condition on Q.
+cells/CSP3L_X1.spice has a push-pull output stage and a keeper built as in CP3L_X1, with a 0.74 um output NMOS gated by r and the 1.12 um output PMOS gated by s. Two transmission gates of 0.5 um devices take the pulse into the latch under the condition on Q.
 
 .. list-table::
    :header-rows: 1

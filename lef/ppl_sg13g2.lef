@@ -13,7 +13,7 @@ MACRO CP3L_X1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.6534 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.7078 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.76 0.42 2.02 0.78 ;

@@ -146,7 +146,7 @@ def test_row_must_end_in_a_contacted_net_and_match_the_columns():
 
 
 def test_device_rows_keep_the_well_and_implant_rules():
-    widest_p, widest_n = 1120, 740
+    widest_p, widest_n = 1120, 900
     assert template.N_BOTTOM >= template.PSD_TAP[1] + rules.PSD_NGATE
     assert template.P_TOP <= template.PSD_PMOS[1] - rules.PSD_PGATE
     assert template.P_TOP - widest_p >= template.NWELL[0] + rules.NWELL_PACTIVE
