@@ -138,7 +138,7 @@ The ratios are those of CP3L_X1 over sg13g2_dfrbp_1 at tt on extracted netlists,
      - 0.169 ns
      - 0.312 ns
      - ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_cp3l_x1 --corner tt --samples 0`` with a period of 2 ns, and the same for window_hold_cp3l_x1
-   * - 3. As 2, r inverter PMOS of 1.12 um (kept)
+   * - 3. As 2, r inverter PMOS of 1.12 um
      - 0.997
      - 0.804
      - 1.040
@@ -147,44 +147,70 @@ The ratios are those of CP3L_X1 over sg13g2_dfrbp_1 at tt on extracted netlists,
      - 0.169 ns
      - 0.312 ns
      - ``signoff run signoff/ppl_sg13g2.toml``, with a period of 2.5 ns
+   * - 4. As 3, output NMOS of 0.9 um (kept)
+     - 0.953
+     - 0.778
+     - 1.040
+     - 1.049
+     - 1.052
+     - 0.169 ns
+     - 0.312 ns
+     - ``signoff run signoff/ppl_sg13g2.toml``
 
-Design 2 met both hold rows but missed the clk-Q and energy rows. Its falling Q was late and the energy without a write too high, and the extracted netlist showed why. The r wire runs 10.6 um from the r inverter at the right to the output NMOS at the left, on the track between CLK and clk_delay_n, and 3.3 fF of its 6.3 fF is coupling to those two clock nets. A clock net pays for that coupling in every cycle, and r pays for it in every falling write. The table below comes from the bench's own deck at tt, rerun on copies of the extracted netlist of design 2 with the capacitors named scaled. These runs are scratch runs that are not in the repository.
+Design 2 met both hold rows but missed the clk-Q and energy rows. Its falling Q was late, because the r wire is long and heavily loaded. A wider r inverter (design 3) and then a wider output NMOS (design 4) took the clk-Q row under 1 at both corners, at 0.953 at tt and 0.972 at ss, and left the energy where it was.
 
-.. list-table::
+The energy without a write is almost all clock. CLK, clk_n, clk_delay and clk_delay_n switch in every cycle, and their wiring is mostly Metal1 coupling to the tracks beside them. Magic extracts the sidewall capacitance of two Metal1 wires as 28.735 aF/um of length divided by the spacing less 0.057 um, which is 234 aF/um at the minimum spacing of 0.18 um and 176 aF/um at 0.22 um, while a track with no neighbour adds little. The r wire runs 8.9 um on the track between CLK and clk_delay_n, from the r inverter at the right to the output NMOS at the left, and 3.3 fF of its 6.3 fF is coupling to those two clock nets. The clock nets pay for that coupling in every cycle and r pays for it in every falling write. The table below comes from the bench's own deck, rerun on copies of the extracted netlist of design 3 with the output NMOS set to 0.9 um, which give the figures of design 4 to the third decimal, and with the capacitors or widths named changed. These are scratch runs that are not in the repository.
+
+.. list-table:: Ratios at tt, then ss, on changed copies of the extracted netlist
    :header-rows: 1
 
-   * - Capacitors changed
-     - clk-Q
+   * - Change
      - Energy, activity 0
      - Energy, activity 0.5
      - Energy, activity 1
+     - clk-Q
    * - none
-     - 1.056
-     - 1.041
-     - 1.045
-     - 1.045
-   * - r to CLK and r to clk_delay_n removed
-     - 0.954
-     - 0.866
-     - 0.923
-     - 0.942
-   * - every capacitor of r at 0.3 times
-     - 0.921
-     - 0.913
-     - 0.928
-     - 0.931
-   * - every capacitor of CLK at 0.4 times
-     - 1.013
-     - 0.873
-     - 0.947
-     - 0.971
-   * - every capacitor of r at 0.3 times and of s at 1.5 times
-     - 1.044
-     - 0.915
-     - 0.948
-     - 0.958
+     - 1.040, 1.049
+     - 1.049, 1.053
+     - 1.052, 1.053
+     - 0.953, 0.972
+   * - r to clk_delay_n removed
+     - 0.953, 0.962
+     - 0.984, 0.988
+     - 0.994, 0.995
+     - 0.928, 0.958
+   * - r to CLK removed
+     - 0.956, 0.960
+     - 0.995, 0.997
+     - 1.009, 1.008
+     - 0.927, 0.957
+   * - every capacitor of clk_delay_n at 0.6 times
+     - 0.890, 0.897
+     - 0.961, 0.963
+     - 0.985, 0.985
+     - 0.938, 0.956
+   * - every coupling between signal nets at 0.87 times
+     - 0.968, 0.975
+     - 0.994, 0.997
+     - 1.003, 1.003
+     - 0.920, 0.936
+   * - every coupling between signal nets at 0.8 times
+     - 0.929, 0.935
+     - 0.964, 0.967
+     - 0.976, 0.976
+     - 0.902, 0.918
+   * - clk_delay_n NMOS of the stacks at 0.35 um, on design 3
+     - 1.021, 1.031
+     - 1.038, 1.042
+     - 1.044, 1.044
+     - 1.033, 1.065
+   * - qd pull-up of fall_n at 0.4 um
+     - 1.040, 1.049
+     - 1.051, 1.055
+     - 1.055, 1.055
+     - 0.960, 0.980
 
-A wider r inverter, design 3, takes the falling clk-Q under the row at tt but not at ss, and leaves the energy where it was. The r wire has to leave the clock tracks. A search of the track assignments of this floorplan, in a scratch script, found none. Between the two stacks the channel carries r, CLK, clk_delay_n, qb, qd and data_n, and the outer two tracks can take only the short pulls of the rows. s is the node that the rise stack itself pulls, so it cannot take the long wire in place of r. Moving the output stage to the fall side would lengthen s by half, which on the same copies put the rising clk-Q at 1.044 (last row). A floorplan with the output stage between the two stacks keeps r and s short, but puts the stacks' clk_delay_n gates at the two ends of the cell. A copy scaled for it, with the wider r inverter of design 3 and CLK at 0.6, clk_delay_n at 1.5, r at 0.3 and data_n at 4 times, gave 0.928 for clk-Q and 1.040 for the energy without a write. The energy and ss clk-Q rows are therefore pending. The next floorplan to try splits the output stage, with the output PMOS and the keeper's pull-down beside the rise stack and the output NMOS and the keeper's pull-up beside the r inverter, which costs a Q wire across the cell.
+Narrower clocked devices in the stacks save less energy than they cost in clk-Q, and a faster release of fall_n, which would shorten the overlap current of the r inverter, changes nothing. The energy rows need the r wire off the clock tracks or the clock wires shorter. In this floorplan the channel between the stacks carries r, CLK, clk_delay_n, qb, qd and data_n on six tracks, the outer two tracks take only the short pulls of the rows, and the Metal2 straps of the data and qd inverters cross the channel in the middle, so no assignment of the tracks, in a scratch search, keeps r away from both clock nets. Splitting the output stage so that the output NMOS sits by the r inverter would only move the crossing from r to Q, which is as still as r in a cycle without a write. Putting the output stage between the two stacks keeps r and s short, but then clk_delay_n and the data input span the cell. The energy rows are therefore pending.
 
 Results
 -------
@@ -198,21 +224,21 @@ Results
      - tt
      - ss
    * - D-Q
-     - 0.804
-     - 0.799
+     - 0.778
+     - 0.771
    * - energy, activity 0
      - 1.040
      - 1.049
    * - energy, activity 0.5
-     - 1.047
-     - 1.051
-   * - energy, activity 1
      - 1.049
-     - 1.050
+     - 1.053
+   * - energy, activity 1
+     - 1.052
+     - 1.053
    * - clk-Q
-     - 0.997
-     - 1.020
+     - 0.953
+     - 0.972
 
-The D-Q row is met at both corners, and the clk-Q row at tt. The energy rows and the clk-Q row at ss miss, for the r wire described above, and stand in signoff/pending with these figures.
+The D-Q and clk-Q rows are met at both corners. The energy rows miss, for the coupling of the r wire described above, and stand in signoff/pending with these figures.
 
 doc/characterisation.rst gives the characterised delays and constraints. The worst hold of the table is 250 ps at tt and 423 ps at ss, against 604 ps and 1091 ps before the self-timed write.
