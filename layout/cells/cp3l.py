@@ -5,18 +5,25 @@ PORTS = ("Q", "CLK", "D", "VDD", "VSS")
 DIRECTIONS = {"Q": "OUTPUT", "CLK": "INPUT", "D": "INPUT"}
 
 # six horizontal metal1 tracks across the channel, each 180 nm from the contacts of the rows and from its
-# neighbours. No via sits on a track: drains reach a track through metal1 from one row and through a
-# metal2 strap from the other, so the tracks can be this close.
+# neighbours. Apart from the landing of r, no via sits on a track: drains reach a track through metal1 from
+# one row and through a metal2 strap from the other, so the tracks can be this close.
 T0, T1, T2, T3, T4, T5 = 1040, 1380, 1720, 2060, 2400, 2740
 PIN = 330
 STACK = 500
+# r runs on metal2 along the bottom of the cell, over the VSS rail and clear of the clock tracks. The nmos
+# drain vias sit high enough to keep M2.b to it, with their metal1 end caps along the row for M1.b to T0.
+R_LINE = 205
+N_VIA = 660
+# the via from that line to T2 sits above the track, so that its metal1 keeps M1.b to qb on T1, and its
+# landing grows towards the free T3 for M1.d
+R_LANDING = 1745
 # the break between the rise stack and the data inverter is widened so that the D pin fits between
 # its two pmos contacts
 SPREAD = {10: 340}
 # gate contacts move along their track until they clear the metal1 of a drain beside their column
 CLEARANCE = rules.M1_WIDTH // 2 + rules.CONT // 2 + rules.M1_ENDCAP + rules.M1_SPACE
 # gate contacts moved further along their track, past a taller neighbour's diffusion or a neighbouring pad
-NUDGE = {(1, T0): -40, (2, T1): -90, (2, T5): 100, (4, T0): 100, (20, T3): 20, (21, T5): 60}
+NUDGE = {(1, T0): -40, (2, T1): -90, (2, T5): 100, (4, T0): 100, (12, T5): -780, (20, T3): 20, (21, T5): 60}
 
 
 def columns():
@@ -71,14 +78,14 @@ def route(drawing, placement):
         return position, ys[0]
 
     def via(net, point):
-        """A via on a diffusion contact with metal1 enough for M1.d, 15 nm towards the rail."""
+        """A via on a diffusion contact with metal1 enough for M1.d, clear of the r line below the nmos row."""
         if point[1] > template.HEIGHT // 2:
             y = point[1] + 15
             wire.via1(drawing, point[0], y, net)
             drawing.box("Metal1", point[0] - 160, y - 145, point[0] + 160, y + 145, net)
         else:
-            y = point[1] - 15
-            wire.via1(drawing, point[0], y, net)
+            y = N_VIA
+            wire.via1(drawing, point[0], y, net, vertical_m1=False)
             drawing.box("Metal1", point[0] - 130, 420, point[0] + 130, 780, net)
         return point[0], y
 
@@ -165,9 +172,9 @@ def route(drawing, placement):
         drawing.box("GatPoly", x[index] - rules.POLY_WIDTH // 2, top - rules.POLY_WIDTH, x[index] + rules.POLY_WIDTH // 2,
                     template.N_BOTTOM, "D")
 
-    # data_n to the fall stack on T4
+    # data_n to the fall stack on T5, with its gate contact left of the fall_pu drop
     strap("data_n", 11, "left")
-    run("data_n", T4, drop("data_n", "p", 11, T4, "left"), ("gate", 12))
+    run("data_n", T5, drop("data_n", "p", 11, T5, "left"), ("gate", 12))
 
     # qd to the fall stack on T0, then T1
     strap("qd", 12, "left")
@@ -184,10 +191,15 @@ def route(drawing, placement):
     plane("fall_n", 17, "left", [13, 16])
     run("fall_n", T0, drop("fall_n", "n", 17, T0, "left"), ("gate", 17))
 
-    # r to the fall hold and the output on T2, by way of T5 and the hold's gate
+    # r to the fall hold on T5, and to the output on the metal2 line under the nmos row
     strap("r", 17, "right")
     run("r", T5, ("gate", 14), drop("r", "p", 17, T5, "right"))
-    run("r", T2, ("gate", 3), ("gate", 14))
+    drain = at("n", 17, "right")[0]
+    landing = at("n", 3)[0] + rules.M2_WIDTH + rules.M2_SPACE
+    metal2("r", [(drain, N_VIA), (drain, R_LINE), (landing, R_LINE), (landing, R_LANDING)])
+    wire.via1(drawing, landing, R_LANDING, "r", vertical_m1=False)
+    drawing.box("Metal1", landing - 145, T2 - rules.M1_WIDTH // 2, landing + 145, R_LANDING + 155, "r")
+    run("r", T2, ("gate", 3), landing)
 
     # clk_delay_n to both stacks, T4 then T1
     strap("clk_delay_n", 19, "right")
@@ -200,10 +212,13 @@ def route(drawing, placement):
     strap("clk_delay", 22)
     run("clk_delay", T3, ("gate", 19), ("gate", 20), drop("clk_delay", "n", 22, T3))
 
-    # CLK: the pin on T2 beside the clock inverter, T3 across both stacks
+    # CLK: the pin on T2 beside the clock inverter, T3 across the rise stack. It steps down to T2 past the
+    # clk_delay_n contact of the fall stack, so that the two clocks do not run side by side on T3 and T4.
     pin("CLK", x[18] - 340, T2)
-    run("CLK", T2, ("gate", 16), ("gate", 18))
-    run("CLK", T3, ("gate", 5), ("gate", 16))
+    step = x[14] - 100
+    vertical("CLK", step, T2, T3)
+    run("CLK", T2, step, ("gate", 16), ("gate", 18))
+    run("CLK", T3, ("gate", 5), step)
 
     # Q: both drains to metal2 at T2, to the qb gate and the pin beside it
     top, bottom = via("Q", at("p", 2)), via("Q", at("n", 3))
