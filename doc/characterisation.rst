@@ -214,34 +214,34 @@ The characteriser prints the trials and CPU seconds of every cell and corner, an
      - Trials at ss
      - CPU at ss
    * - CP3L_X1
+     - 246
+     - 138 s
      - 238
-     - 112 s
-     - 238
-     - 115 s
+     - 136 s
    * - CSP3L_B4_X1
      - 222
-     - 288 s
+     - 331 s
      - 222
-     - 295 s
+     - 356 s
    * - CSP3L_X1
      - 210
-     - 69 s
+     - 80 s
      - 210
-     - 67 s
+     - 79 s
    * - CSP3L_PG_X1
      - 58
-     - 23 s
+     - 29 s
      - 58
-     - 23 s
+     - 30 s
 
-That run took 3 min of wall time for both corners and 1189 s of CPU. A trial of CP3L_X1 now costs about 0.5 s of CPU, against 1.2 s with the window that covered the whole write, because its trials run to the end of a window of about a third the length. A trial of the bank still costs about 1.3 s.
+That run took 2 min 43 s of wall time for both corners and 1179 s of CPU. A trial of CP3L_X1 now costs about 0.6 s of CPU, against 1.2 s with the window that covered the whole write, because its trials run to the end of a window of about a third the length. A trial of the bank still costs about 1.5 s.
 
 The bank alone at ss on 2 cores, from ``taskset -c 0,1 python -m characterise build CSP3L_B4_X1 --corners ss --jobs 2`` with the other cores busy with other runs, took 222 trials, 684 s of CPU and 367 s of wall time, with its ff write check. The budget of 277 trials holds, but the CPU time is 2.4 times what the budget table's 0.4 s a trial for 40 devices, scaled to the bank's 128 devices, would give. In the CI run of the commit that added this paragraph, the four cells took 1138 s for both corners on 2 cores, inside the 20 minutes of the architecture's stage table, and the whole of CI took 3569 s of its 60 minutes.
 
 Results
 -------
 
-The figures of CP3L_X1 below come from ``python -m characterise build``, the run of the table above. Those of the other cells come from the earlier run of the same command with ``--jobs 6``. The run above moved none of their values by more than 2 ps, a change of the bank's hold from the hold bracket that now starts at the window end.
+The figures of CP3L_X1 below come from ``python -m characterise build``, the run of the table above. Those of the other cells come from an earlier run of the same command with ``--jobs 6``, whose values the later runs moved by no more than 2 ps.
 
 .. list-table:: CP3L_X1
    :header-rows: 1
@@ -250,32 +250,32 @@ The figures of CP3L_X1 below come from ``python -m characterise build``, the run
      - tt
      - ss
    * - clk-Q rise and fall, 0.0186 ns, 0.001 pF
-     - 125.3 and 162.4 ps
-     - 206.9 and 267.1 ps
+     - 127.2 and 160.7 ps
+     - 209.7 and 265.0 ps
    * - clk-Q rise and fall, 0.0966 ns, 0.0234 pF
-     - 239.7 and 246.5 ps
-     - 373.4 and 388.9 ps
+     - 241.6 and 235.0 ps
+     - 376.0 and 370.2 ps
    * - setup, D rising and falling, fastest slews
-     - 16.0 and 66.0 ps
-     - 24.9 and 108.0 ps
+     - 19.0 and 64.0 ps
+     - 28.3 and 104.0 ps
    * - setup, worst of the table
-     - 170.0 ps
-     - 236.0 ps
+     - 172.0 ps
+     - 232.0 ps
    * - hold, D rising and falling, fastest slews
-     - 168.0 and 103.9 ps
-     - 310.0 and 213.9 ps
+     - 156.9 and 100.8 ps
+     - 299.1 and 195.0 ps
    * - hold, worst of the table
-     - 250.5 ps
-     - 423.2 ps
+     - 241.5 ps
+     - 407.6 ps
    * - CLK high and low width
-     - 130.4 and 182.8 ps
-     - 211.1 and 330.0 ps
+     - 130.7 and 166.9 ps
+     - 213.0 and 299.8 ps
    * - CLK capacitance, rise
-     - 5.67 fF
-     - 5.67 fF
+     - 4.24 fF
+     - 4.24 fF
    * - mean leakage
-     - 202 pW
-     - 1236 pW
+     - 205 pW
+     - 1255 pW
 
 The setup is positive at the fastest slews, because the 10 % push-out of clk-Q is reached by data that arrives before CLK. The fall stack takes D through the data inverter, one stage later than the rise stack, and its setup is the longer. The hold of CP3L_X1 follows its window. A change of D after the window has closed can no longer start a write, and a write that has started completes on its own, so the hold is the time until clk_delay_n closes both stacks.
 

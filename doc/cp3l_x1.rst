@@ -84,23 +84,25 @@ The window only has to start a write, since the held node finishes it. The chain
      - 1.7e-07
      - 8.6e-07
      - 1.1e-05
-   * - two devices a stage, extracted
-     - 2.6e-06
-     - 1.3e-04
+   * - two devices a stage, extracted, design 5 below
+     - 2.2e-06
+     - 1.5e-04
      - 1.6e-07
      - 8.4e-07
      - 7.4e-06
 
-The tt and ss figures come from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --corner tt --samples 0`` and the same at ss, with ``--schematic`` for the schematic rows. The ff, sf and fs figures of the extracted cell come from the characteriser's write check in ``python -m characterise build``, and those of the schematics from the same check called on the schematic netlist in a scratch script. The one-device rows ran on a copy of the schematic whose node between the two devices of each stage was tied to its rail. That copy is not in the repository.
+The tt and ss figures of the extracted cell come from the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``, and those of the schematics from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner tt --samples 0`` and the same at ss. The ff, sf and fs figures of the extracted cell come from the characteriser's write check in ``python -m characterise build``, and those of the schematics from the same check called on the schematic netlist in a scratch script. The one-device rows ran on a copy of the schematic whose node between the two devices of each stage was tied to its rail. That copy is not in the repository.
 
-The hold of a cycle without a write is the window, since D can still start a write until clk_delay_n closes the stacks. benches/window_hold.sp searches it at 1 fF and 96.6 ps slews and gives 0.169 ns at tt and 0.312 ns at ss, both for D rising, in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``. The same bench on the extracted cell before the self-timed write gave 0.526 ns and 0.992 ns.
+The hold of a cycle without a write is the window, since D can still start a write until clk_delay_n closes the stacks. benches/window_hold.sp searches it at 1 fF and 96.6 ps slews and gives 0.159 ns at tt and 0.298 ns at ss, both for D rising, in the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml``. The same bench on the extracted cell before the self-timed write gave 0.526 ns and 0.992 ns.
 
 Layout
 ------
 
 The cell is 16.32 um by 3.78 um, 34 sites, and 61.69 um\ :sup:`2` against 52.62 um\ :sup:`2` of sg13g2_dfrbp_1. From left to right it holds the qb inverter with the output stage and the keeper, the s_b inverter, the rise stack, the data inverter, the qd inverter, the fall stack, the r inverter, the clock inverter and the two delay stages. Each stack sits in one column group with its hold and its five pull-ups above it. The node between the condition and the data device appears twice in the NMOS row, because the hold joins it to VSS beside the stack, and a Metal2 jumper over the NMOS row joins the two.
 
-Six Metal1 tracks cross the channel at a pitch of 0.34 um, each 0.18 um from its neighbours and from the contacts of the rows. No via sits on a track. A drain reaches a track through Metal1 from one row and through a vertical Metal2 strap from the other, and Metal2 over the PMOS row joins the parallel pull-ups of each stack. Gate contacts move along their track until they clear the Metal1 beside their column. The D pin sits in a break of the PMOS row that is widened for it, the CLK pin on a track beside the clock inverter and the Q pin at the left edge, each at least 0.33 um by 0.33 um.
+Six Metal1 tracks cross the channel at a pitch of 0.34 um, each 0.18 um from its neighbours and from the contacts of the rows. A drain reaches a track through Metal1 from one row and through a vertical Metal2 strap from the other, and Metal2 over the PMOS row joins the parallel pull-ups of each stack. Gate contacts move along their track until they clear the Metal1 beside their column. The D pin sits in a break of the PMOS row that is widened for it, the CLK pin on a track beside the clock inverter and the Q pin at the left edge, each at least 0.33 um by 0.33 um.
+
+The tracks are assigned so that the clock nets have as few neighbours as possible, because Metal1 coupling is most of their wiring capacitance. r, which has to cross the cell from the r inverter to the output NMOS, leaves the channel altogether. It runs on a Metal2 line 0.2 um wide along the bottom edge of the cell, over the VSS rail, and comes up to the gate track of the output NMOS through the one via that sits on a track, at a place where the track above it is empty. The NMOS drain vias are centred 0.66 um above the cell edge, 10 nm above their contacts, so that they keep the Metal2 spacing to that line. The line is 0.105 um from the cell edge, so a copy of the cell flipped below keeps the same spacing. data_n takes the top track, and CLK steps down one track past the clk_delay_n contact of the fall stack, so that the two clock nets do not run side by side.
 
 Designs tried
 -------------
@@ -147,7 +149,7 @@ The ratios are those of CP3L_X1 over sg13g2_dfrbp_1 at tt on extracted netlists,
      - 0.169 ns
      - 0.312 ns
      - ``signoff run signoff/ppl_sg13g2.toml``, with a period of 2.5 ns
-   * - 4. As 3, output NMOS of 0.9 um (kept)
+   * - 4. As 3, output NMOS of 0.9 um
      - 0.953
      - 0.778
      - 1.040
@@ -155,6 +157,15 @@ The ratios are those of CP3L_X1 over sg13g2_dfrbp_1 at tt on extracted netlists,
      - 1.052
      - 0.169 ns
      - 0.312 ns
+     - ``signoff run signoff/ppl_sg13g2.toml``
+   * - 5. As 4, r on Metal2 under the NMOS row, clock tracks cleared (kept)
+     - 0.950
+     - 0.774
+     - 0.914
+     - 0.976
+     - 0.997
+     - 0.159 ns
+     - 0.298 ns
      - ``signoff run signoff/ppl_sg13g2.toml``
 
 Design 2 met both hold rows but missed the clk-Q and energy rows. Its falling Q was late, because the r wire is long and heavily loaded. A wider r inverter (design 3) and then a wider output NMOS (design 4) took the clk-Q row under 1 at both corners, at 0.953 at tt and 0.972 at ss, and left the energy where it was.
@@ -210,7 +221,9 @@ The energy without a write is almost all clock. CLK, clk_n, clk_delay and clk_de
      - 1.055, 1.055
      - 0.960, 0.980
 
-Narrower clocked devices in the stacks save less energy than they cost in clk-Q, and a faster release of fall_n, which would shorten the overlap current of the r inverter, changes nothing. The energy rows need the r wire off the clock tracks or the clock wires shorter. In this floorplan the channel between the stacks carries r, CLK, clk_delay_n, qb, qd and data_n on six tracks, the outer two tracks take only the short pulls of the rows, and the Metal2 straps of the data and qd inverters cross the channel in the middle, so no assignment of the tracks, in a scratch search, keeps r away from both clock nets. Splitting the output stage so that the output NMOS sits by the r inverter would only move the crossing from r to Q, which is as still as r in a cycle without a write. Putting the output stage between the two stacks keeps r and s short, but then clk_delay_n and the data input span the cell. The energy rows are therefore pending.
+Narrower clocked devices in the stacks save less energy than they cost in clk-Q, and a faster release of fall_n, which would shorten the overlap current of the r inverter, changes nothing. A sharper internal clock, two inverters of 0.3 and 0.5 um and of 0.6 and 1.0 um between CLK and the CLK gates of the stacks, added to the same copy, raised the ratios to 1.445 for the energy without a write and 1.218 for clk-Q at tt, so it was not drawn. The energy rows needed the r wire off the clock tracks.
+
+In design 5 r leaves the channel and runs on Metal2 along the bottom of the cell, data_n moves to the top track, and CLK steps down one track past the clk_delay_n contact of the fall stack. In its extracted netlist the coupling of r to clk_delay_n and to CLK is 0.57 fF and 0.06 fF, and the wiring of clk_delay_n and CLK is 4.72 fF and 2.93 fF, against 5.69 fF and 4.42 fF before. Moving r alone gave 0.947 and 0.953 for the energy without a write, 0.994 and 0.997 at activity 0.5 and 1.010 at activity 1 at tt and ss, so the activity 1 row also needed the two track moves. Pulling the Metal2 straps of clk_n and clk_delay_n apart cut their coupling from 0.80 fF to 0.62 fF but made every ratio 0.5 to 1.4 % worse, from the longer Metal2, and was not kept. These three variants were measured with the bench's deck on their extracted netlists in scratch runs.
 
 Results
 -------
@@ -224,21 +237,21 @@ Results
      - tt
      - ss
    * - D-Q
-     - 0.778
-     - 0.771
+     - 0.774
+     - 0.773
    * - energy, activity 0
-     - 1.040
-     - 1.049
+     - 0.914
+     - 0.918
    * - energy, activity 0.5
-     - 1.049
-     - 1.053
+     - 0.976
+     - 0.978
    * - energy, activity 1
-     - 1.052
-     - 1.053
+     - 0.997
+     - 0.996
    * - clk-Q
-     - 0.953
-     - 0.972
+     - 0.950
+     - 0.971
 
-The D-Q and clk-Q rows are met at both corners. The energy rows miss, for the coupling of the r wire described above, and stand in signoff/pending with these figures.
+Every row is met at both corners. The energy at activity 1 has the least margin.
 
-doc/characterisation.rst gives the characterised delays and constraints. The worst hold of the table is 250 ps at tt and 423 ps at ss, against 604 ps and 1091 ps before the self-timed write.
+doc/characterisation.rst gives the characterised delays and constraints. The worst hold of the table is 241 ps at tt and 408 ps at ss, against 604 ps and 1091 ps before the self-timed write.

@@ -57,7 +57,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
 
        On the schematic ``q_error`` is 3.5e-06 VDD at tt and 0.00028 VDD at ss, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_cp3l_x1 --schematic --corner tt --samples 0`` and the same at ss.
 
-       In ``signoff run signoff/ppl_sg13g2.toml`` the extracted cell gives 2.6e-06 VDD at tt and 0.00013 VDD at ss, and at most 4.6e-06 VDD over 30 mismatch samples at tt.
+       In ``signoff run signoff/ppl_sg13g2.toml`` the extracted cell gives 2.2e-06 VDD at tt and 0.00015 VDD at ss, and at most 4.3e-06 VDD over 30 mismatch samples at tt.
 
        The fault short_pulse_chain is described under F25.
    * - F9
@@ -111,7 +111,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 of the first floorplan gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
      - serious
      - Locked rows for D-Q and energy at activity 0, 0.5 and 1, at most 1 against sg13g2_dfrbp_1 at tt and ss, for CP3L_X1 and per bit for CSP3L_B4_X1. The clk-Q row stays the project's own.
-     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. The D-Q row of CP3L_X1 passes at tt and ss, and its energy rows are pending since the self-timed write, as under F20. The CSP3L_B4_X1 rows on benches/versus_dfrbp_bank.sp pass at tt and ss, with worst ratios of 0.496 for D-Q and 0.916, 0.895 and 0.863 for energy at activity 0, 0.5 and 1.
+     - The locked ``versus_dfrbp_cp3l_x1`` and ``versus_dfrbp_csp3l_b4_x1`` rows on benches/versus_dfrbp.sp. The D-Q and energy rows of CP3L_X1 pass at tt and ss, as under F20. The CSP3L_B4_X1 rows on benches/versus_dfrbp_bank.sp pass at tt and ss, with worst ratios of 0.496 for D-Q and 0.916, 0.895 and 0.863 for energy at activity 0, 0.5 and 1.
    * - F17
      - Energy from ideal CLK and D sources cancels, since a source takes back on one edge the charge that it gave on the other.
      - moderate
@@ -141,7 +141,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The locked D-Q and energy rows fail on the extracted CP3L_X1, and no core cell starts until every central row passes.
      - serious
      - CP3L_X1 gets its own floorplan and sizing work against the rows. A row still over 1 after three measured designs stays pending with their figures, and the core list may then start.
-     - doc/cp3l_x1.rst lists the designs tried and their ratios. The kept design folds each conditional pulse gate and its split path into one write stack, where the architecture has separate pulse gates, and gives the reason. The design before the self-timed write passed every row, with ratios at tt and ss of 0.737 and 0.725 for D-Q, 0.957 and 0.795 for energy at activity 0, 0.941 and 0.853 at activity 0.5, 0.936 and 0.872 at activity 1, and 0.900 and 0.921 for clk-Q, the ss energies at the 2 ns period that F24 showed too short. With the self-timed write the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` gives 0.804 and 0.799 for D-Q, 1.040 and 1.049 at activity 0, 1.047 and 1.051 at activity 0.5, 1.049 and 1.050 at activity 1, and 0.997 and 1.020 for clk-Q. The energy rows and the clk-Q row are pending, ``ppl_sg13g2:spec:versus_dfrbp_cp3l_x1_*``, and doc/cp3l_x1.rst traces the misses to the r wire beside the clock nets.
+     - doc/cp3l_x1.rst lists the designs tried and their ratios. The kept design folds each conditional pulse gate and its split path into one write stack, where the architecture has separate pulse gates, and gives the reason. The design before the self-timed write passed every row, with ratios at tt and ss of 0.737 and 0.725 for D-Q, 0.957 and 0.795 for energy at activity 0, 0.941 and 0.853 at activity 0.5, 0.936 and 0.872 at activity 1, and 0.900 and 0.921 for clk-Q, the ss energies at the 2 ns period that F24 showed too short. The self-timed write first missed the energy rows and the clk-Q row at ss, for the Metal1 coupling of the r wire to the clock nets beside it. With a wider output NMOS and r moved to Metal2 under the NMOS row, the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` gives 0.774 and 0.773 for D-Q, 0.914 and 0.918 at activity 0, 0.976 and 0.978 at activity 0.5, 0.997 and 0.996 at activity 1, and 0.950 and 0.971 for clk-Q, all met.
    * - F21
      - Setup is negative, so data arriving after CLK passes STA and is captured by the cell, while a positive-edge model samples the old D.
      - moderate
@@ -166,7 +166,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - S and R returned to rest when clk_delay_n fell, whether Q had switched or not, so the window had to cover the whole swing of the load, and the hold of a cycle without a write was 0.60 ns at tt and 1.09 ns at ss.
      - serious
      - A self-timed write, with S and R held by a half-latch until QB or QD shows Q written, the shortest chain that writes at tt, ss, ff, sf and fs, and locked hold rows.
-     - CP3L_X1 holds fall_n and s through a hold NMOS gated by r or s_b, and its chain has two devices a stage, as doc/cp3l_x1.rst describes with the corner at which one device a stage fails. benches/window_hold.sp searches the hold of a cycle without a write for D rising and falling, and the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` passes window_hold_cp3l_x1_tt at 0.169 ns and window_hold_cp3l_x1_ss at 0.312 ns. tests/test_benches.py runs the bench on the extracted cell at tt and compares the hold of each edge with the characteriser's hold of the same cycle, within a tolerance that a swapped edge or a doubled hold exceeds. The characteriser's write check runs with the ff, sf and fs models, with its tests in tests/test_characterise.py. The bank's rows are pending, ``ppl_sg13g2:spec:window_hold_csp3l_b4_x1_tt`` and ``_ss``.
+     - CP3L_X1 holds fall_n and s through a hold NMOS gated by r or s_b, and its chain has two devices a stage, as doc/cp3l_x1.rst describes with the corner at which one device a stage fails. benches/window_hold.sp searches the hold of a cycle without a write for D rising and falling, and the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` passes window_hold_cp3l_x1_tt at 0.159 ns and window_hold_cp3l_x1_ss at 0.298 ns. tests/test_benches.py runs the bench on the extracted cell at tt and compares the hold of each edge with the characteriser's hold of the same cycle, within a tolerance that a swapped edge or a doubled hold exceeds. The characteriser's write check runs with the ff, sf and fs models, with its tests in tests/test_characterise.py. The bank's rows are pending, ``ppl_sg13g2:spec:window_hold_csp3l_b4_x1_tt`` and ``_ss``.
    * - F24
      - At a 2 ns period the ss window is cut by the falling CLK, so the energy of a cycle reads low.
      - moderate

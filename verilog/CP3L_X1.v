@@ -18,8 +18,8 @@ module CP3L_X1 (Q, CLK, D);
 
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
-        (posedge CLK => (Q : D)) = (0.24003, 0.23568);
-        $setuphold(posedge CLK, D, 0.172, 0.25046, notifier, , , delayed_CLK, delayed_D);
+        (posedge CLK => (Q : D)) = (0.24161, 0.23501);
+        $setuphold(posedge CLK, D, 0.172, 0.24145, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
