@@ -191,7 +191,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - At 280 s of sign-off and 140 s of characterisation a cell, the ten core cells would need about 76 min.
      - serious
      - A budget per cell, 100 s of characterisation and 120 s of sign-off on 2 cores, with named cuts in order, and no core cell before the central cells are within it.
-     - The characteriser prints each cell's trials, CPU and elapsed time, and CI prints them with each stage's time. signoff reports seconds per check and not per cell, so CI prints those, and the per-cell figure stays pending, ``library:figure:signoff_time_per_cell``. CP3L_X1 now takes 112 s and 115 s of CPU at tt and ss, against 297 s and 323 s before, as doc/characterisation.rst gives.
+     - The characteriser prints each cell's trials, CPU and elapsed time, and CI prints them with each stage's time. signoff reports seconds per check and not per cell, so CI prints those and the seconds of each cell's tool runs from ``python -m report.signoff_time``, whose tests are in tests/test_signoff_time.py. CP3L_X1 now takes 138 s and 136 s of CPU at tt and ss, against 297 s and 323 s before, as doc/characterisation.rst gives. The central cells are not yet within the budget, which stays pending as ``library:figure:cell_budget``.
    * - F29
      - With the clock stopped and D opposite to Q, leakage into a floating S can start a write with no clock edge, and a D glitch in the window can leave S part-way.
      - serious

@@ -1,0 +1,2 @@
+[library
+cells = ["CP3L_X1"]

@@ -34,7 +34,7 @@ The characteriser runs one ngspice deck per core and prints, for each cell and c
 
 `make test` runs pytest and then the whole sign-off, `signoff run signoff/ppl_sg13g2.toml`, and prints the time of each. The `signoff` command is a tool the project needs. It is installed on the machine and is not part of this repository. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failing check is an open item in signoff/pending.
 
-The sign-off prints the time of each check, and its report, build/signoff/ppl_sg13g2/report.json, holds the same seconds. It records no time per cell, so CI prints the seconds of each check from the report after the test stage.
+The sign-off prints the time of each check, and its report, build/signoff/ppl_sg13g2/report.json, holds the same seconds. It records no time per cell, so after the test stage CI prints the seconds of each check from the report and, from `python -m report.signoff_time`, the seconds of each cell's tool runs. That figure adds up the elapsed time of every run of Magic, netgen, Icarus Verilog and ngspice in a folder of the cell or in a bench named after it, taken from the times of the run's command file and log in build/signoff/ppl_sg13g2. Runs that overlap are each counted in full, so the cells' figures add up to more than the sign-off's elapsed time. The runs of the planted faults and of the library-wide checks are counted apart.
 
 After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
 
@@ -48,6 +48,7 @@ After a change to a layout or a schematic, `make views` copies the rebuilt LEF, 
 | benches/ | SPICE benches named by the sign-off configuration |
 | lef/, lib/, verilog/ | committed views; lef/ppl_sg13g2.lef holds every cell for the flow, lib/CORNER holds one Liberty file per corner |
 | signoff/ | configuration, locked limits and the pending list |
+| report/ | the seconds of each cell's sign-off tool runs, which CI prints |
 | doc/ | design documents |
 | tests/ | pytest suite, with its own inputs in tests/cases/ and the deliberate test bugs of the sign-off's faults in tests/faults/ |
 | .ci/run | the CI script |
