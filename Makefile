@@ -47,6 +47,8 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/lib/tt/*.lib lib/tt/
 	cp build/lib/ss/*.lib lib/ss/
+	cp build/lib/tt/*.sp lib/tt/
+	cp build/lib/ss/*.sp lib/ss/
 	cp build/verilog/*.v verilog/
 
 # each step prints its time, and the sign-off's verdict stays its own last line

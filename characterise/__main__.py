@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
-from . import budget, cells, generator, groups, latch, liberty, spice, verilog, write_check
+from . import budget, cells, generator, groups, latch, latch_constraints, liberty, spice, verilog, write_check
 
 ROOT = spice.ROOT
 
@@ -81,6 +81,8 @@ def main():
         path.parent.mkdir(parents=True, exist_ok=True)
         liberty.write([results[cell.name, corner.name] for cell in chosen_cells], corner, path)
         print(f"wrote {path}")
+        if latch_constraints.CELL in arguments.cells:
+            print(f"wrote {latch_constraints.write(path, corner.name)}")
         if corner.name == "tt":
             verilog.write(path, arguments.out / "verilog")
 

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The characteriser in characterise/ turns the netlist that ``signoff extract`` writes for each cell into Liberty at tt and ss and into the Verilog models. It simulates nothing but that extracted netlist, with the same model sections, supply, temperature and ngspice start-up file as the sign-off, so that the sign-off's own simulations of the tables agree with them. CP3L_X1 is an ``ff`` and CSP3L_B4_X1 an ``ff_bank`` of four bits, and both are characterised as self-pulsed cells. CSP3L_X1 is a ``latch`` enabled by P, and CSP3L_PG_X1 is the pulse generator, which has no static logic.
+The characteriser in characterise/ turns the netlist that ``signoff extract`` writes for each cell into Liberty at tt and ss and into the Verilog models. It simulates nothing but that extracted netlist, with the same model sections, supply, temperature and ngspice start-up file as the sign-off, so that the sign-off's own simulations of the tables agree with them. CP3L_X1 is an ``ff`` and CSP3L_B4_X1 an ``ff_bank`` of four bits, and both are characterised as self-pulsed cells. CSP3L_X1 is a ``latch`` enabled by P, and CSP3L_PG_X1 is the pulse generator, which has no static logic. Beside each Liberty file the characteriser writes the setup and hold tables of CSP3L_X1 against P as SPICE parameters, csp3l_x1_constraints.sp, which the shared fanout bench reads to place D.
 
 ``make characterise`` extracts the cells and runs ``python -m characterise build``. The Liberty files go to build/lib/tt/ppl_sg13g2_typ_1p20V_25C.lib and build/lib/ss/ppl_sg13g2_slow_1p08V_125C.lib, and the models to build/verilog. ``make views`` copies them into lib/ and verilog/, where the ``rebuilt`` check of the sign-off holds them equal to a fresh build.
 

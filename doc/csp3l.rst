@@ -114,7 +114,7 @@ The latch places, from left to right, the qd_n and qd inverters, the fall gate w
 Write and pulse
 ---------------
 
-The pulse of the generator and the write of a latch at 1.25 times the specification's limits are the locked rows ``pulse_write_csp3l_b4_x1`` and ``shared_fanout_csp3l_pg_x1``, both met at tt and ss. The extracted bank writes every bit at ss with a 375 ps CLK slew up to 150 fF, three times the bench load, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_csp3l_b4_x1 --corner ss --samples 0 --at cload=50f,100f,150f,200f``.
+The pulse of the generator and the write of a latch at 1.25 times the specification's limits are the locked rows ``pulse_write_csp3l_b4_x1`` and ``shared_fanout_csp3l_pg_x1``. The bank's row is met at tt and ss. The extracted bank writes every bit at ss with a 375 ps CLK slew up to 150 fF, three times the bench load, from ``signoff sim signoff/ppl_sg13g2.toml pulse_write_csp3l_b4_x1 --corner ss --samples 0 --at cload=50f,100f,150f,200f``.
 
 .. list-table:: ``q_error`` of that run
    :header-rows: 1
@@ -129,6 +129,29 @@ The pulse of the generator and the write of a latch at 1.25 times the specificat
      - 0.0044
      - 0.037
      - 0.126, over the 0.1 limit
+
+The shared fanout bench places D at the latch's own Liberty setup before the closing edge of P, and at its hold after the next edge. D rising at that setup does not write the 1 at 50 fF in any of the four wire combinations, at tt or ss, and D rising at the hold lifts a held 0 by 0.23 V at tt. The latch's constraints are searched with 1 fF on Q, while a write of 50 fF needs D for the whole pulse, since nothing holds s or r once D has gone. The row therefore stands in signoff/pending until the latch has the self-timed write of CP3L_X1.
+
+.. list-table:: ``q_error`` of the shared fanout bench with D at the latch's setup and hold, in VDD
+   :header-rows: 1
+
+   * - Wire on P and PN
+     - tt
+     - ss
+   * - none and none
+     - 1.003
+     - 1.003
+   * - none and 12.5 fF
+     - 1.003
+     - 1.003
+   * - 12.5 fF and none
+     - 1.004
+     - 1.003
+   * - 12.5 fF and 12.5 fF
+     - 1.004
+     - 1.003
+
+The figures come from ``signoff sim signoff/ppl_sg13g2.toml shared_fanout_csp3l_pg_x1 --samples 0`` at each corner. At ss the closing edge of P in the run that places D comes 60 to 89 ps later than in the run that measured it, so D there has that much more setup than the Liberty gives.
 
 The pulse widths at each corner and the skew of P and PN are in doc/characterisation.rst.
 
@@ -149,5 +172,31 @@ The bank beats sg13g2_dfrbp_1 per bit in D-Q and in energy at every data activit
      - 0.895
      - 0.863
 
-Its clk-Q is 1.73 times that of sg13g2_dfrbp_1 at tt and 1.83 times at ss, from ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_csp3l_b4_x1``, because a write waits for the generator's P and then passes a transmission gate and a NAND or NOR. No row of the specification bounds it. The hold of the bank follows the end of the pulse, as for CP3L_X1, and is in doc/characterisation.rst.
+Its clk-Q is 1.73 times that of sg13g2_dfrbp_1 at tt and 1.83 times at ss, from ``signoff sim signoff/ppl_sg13g2.toml versus_dfrbp_csp3l_b4_x1``, because a write waits for the generator's P and then passes a transmission gate and a NAND or NOR. No row of the specification bounds it. The hold of the bank follows the end of the pulse, as for CP3L_X1 before its self-timed write, and is in doc/characterisation.rst. benches/window_hold_bank.sp searches the hold of a cycle without a write for every bit and gives 0.771 ns at tt and 1.379 ns at ss, against the specification's 0.30 ns and 0.48 ns, so both rows are pending.
+
+Keeper
+------
+
+benches/keeper_hold_latch.sp pulls 1 uA against Q after each write, holds P low and then high for 100 us with D opposite to Q, and drives 50 ps glitches of D inside a pulse of the generator. Q must stay within 10 % of its rail in each case, and with P held high it must take D once as P rises and then stay.
+
+.. list-table:: Worst distance of Q from its rail, in VDD
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+   * - 1 uA pulled after each write
+     - 0.012
+     - 0.024
+   * - P low for 100 us
+     - 0.0007
+     - 0.0013
+   * - P high for 100 us
+     - 0.0003
+     - 0.0005
+   * - D glitch inside the pulse
+     - 1.034
+     - 0.527
+
+The figures come from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_csp3l_x1 --samples 0`` at each corner. A glitch of D inside the pulse reaches the NAND and NOR directly while P is high, and at tt a glitch to 1 flips a stored 0. The row is pending until the latch holds s and r as CP3L_X1 does.
 

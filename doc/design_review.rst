@@ -106,7 +106,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - P and PN have no wire limit, so a router or a clock buffer can skew the two pulses until a latch cannot write 0 while STA reports nothing.
      - serious
      - A wire load of 0.010 pF on each of P and PN, max_capacitance on both generator pins, min_pulse_width on PN, the shared fanout bench in all four combinations of 0 and 12.5 fF, and no clock tree or resizing on P and PN in the block.
-     - The locked row ``shared_fanout_csp3l_pg_x1`` with p_wire and pn_wire passes at tt and ss in ``signoff run signoff/ppl_sg13g2.toml``, with a worst ``q_error`` of 0.00044 VDD. The Liberty of CSP3L_PG_X1 gives max_capacitance on P and PN as four latch pins plus 0.010 pF, and that of CSP3L_X1 a min_pulse_width on P high and PN low. The fault shared_pulse_chain fails the row in the ``faults`` check. Keeping P and PN out of clock tree synthesis and resizing is pending on the routed block, ``ppl_sg13g2:routed``.
+     - The locked row ``shared_fanout_csp3l_pg_x1`` runs with p_wire and pn_wire in all four combinations. With D well ahead of the clock it passed at tt and ss with a worst ``q_error`` of 0.00044 VDD, and the fault shared_pulse_chain failed it in the ``faults`` check. Since the bench places D at the latch's Liberty setup and hold (F19) the row fails without the fault, so the row, the generator's ``logic`` stand-in and the fault are pending. The Liberty of CSP3L_PG_X1 gives max_capacitance on P and PN as four latch pins plus 0.010 pF, and that of CSP3L_X1 a min_pulse_width on P high and PN low. Keeping P and PN out of clock tree synthesis and resizing is pending on the routed block, ``ppl_sg13g2:routed``.
    * - F16
      - No row required the cells to beat sg13g2_dfrbp_1. The extracted CP3L_X1 of the first floorplan gave energy ratios of 1.12 at activity 0 and 1.02 at activity 0.5 at tt.
      - serious
@@ -136,7 +136,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A CSP3L latch is timed against P while its fall path follows PN, so a skew of P and PN moves the real setup and hold past the Liberty's.
      - serious
      - Latch setup and hold are searched with PN shifted both ways by the largest P to PN skew of the generator's arcs between 0 and 12.5 fF, and the Liberty takes the worst.
-     - The characteriser measures the generator's skew, PN rising less P falling, with the pins of four latches and none or 12.5 fF of wire on each net, and searches the latch's setup and hold with PN shifted to the least and the greatest skew and to none, as doc/characterisation.rst describes. The skew is larger than this finding assumed, 117 to 191 ps at tt and 196 to 318 ps at ss, because P is an inverter on PN. The ``arcs`` check drives PN as the exact complement of P and calls the setup of D falling too long, which is listed as a fault of the sign-off, ``ppl_sg13g2:arcs:CSP3L_X1/*/setup/P-D/fall``. The shared fanout bench with D at the Liberty setup and hold is pending, ``library:check:latch_pn_skew``.
+     - The characteriser measures the generator's skew, PN rising less P falling, with the pins of four latches and none or 12.5 fF of wire on each net, and searches the latch's setup and hold with PN shifted to the least and the greatest skew and to none, as doc/characterisation.rst describes. The skew is larger than this finding assumed, 117 to 191 ps at tt and 196 to 318 ps at ss, because P is an inverter on PN. The ``arcs`` check drives PN as the exact complement of P and calls the setup of D falling too long, which is listed as a fault of the sign-off, ``ppl_sg13g2:arcs:CSP3L_X1/*/setup/P-D/fall``. The shared fanout bench now places D at the latch's Liberty setup before the closing edge of P that each run measures, and at its hold after the next edge, with the values that ``python -m characterise build`` writes to lib/tt/csp3l_x1_constraints.sp and lib/ss/csp3l_x1_constraints.sp. tests/test_shared_fanout.py holds the values and one placement of D against a hand calculation. With D so placed the write of 1 fails in every wire combination at tt and ss, because the latch's constraints are searched at 1 fF and a write of 50 fF needs D through the whole pulse, so the row is pending, ``ppl_sg13g2:spec:shared_fanout_csp3l_pg_x1``.
    * - F20
      - The locked D-Q and energy rows fail on the extracted CP3L_X1, and no core cell starts until every central row passes.
      - serious
@@ -166,7 +166,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - S and R returned to rest when clk_delay_n fell, whether Q had switched or not, so the window had to cover the whole swing of the load, and the hold of a cycle without a write was 0.60 ns at tt and 1.09 ns at ss.
      - serious
      - A self-timed write, with S and R held by a half-latch until QB or QD shows Q written, the shortest chain that writes at tt, ss, ff, sf and fs, and locked hold rows.
-     - CP3L_X1 holds fall_n and s through a hold NMOS gated by r or s_b, and its chain has two devices a stage, as doc/cp3l_x1.rst describes with the corner at which one device a stage fails. benches/window_hold.sp searches the hold of a cycle without a write for D rising and falling, and the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` passes window_hold_cp3l_x1_tt at 0.159 ns and window_hold_cp3l_x1_ss at 0.298 ns. tests/test_benches.py runs the bench on the extracted cell at tt and compares the hold of each edge with the characteriser's hold of the same cycle, within a tolerance that a swapped edge or a doubled hold exceeds. The characteriser's write check runs with the ff, sf and fs models, with its tests in tests/test_characterise.py. The bank's rows are pending, ``ppl_sg13g2:spec:window_hold_csp3l_b4_x1_tt`` and ``_ss``.
+     - CP3L_X1 holds fall_n and s through a hold NMOS gated by r or s_b, and its chain has two devices a stage, as doc/cp3l_x1.rst describes with the corner at which one device a stage fails. benches/window_hold.sp searches the hold of a cycle without a write for D rising and falling, and the ``spec`` check of ``signoff run signoff/ppl_sg13g2.toml`` passes window_hold_cp3l_x1_tt at 0.159 ns and window_hold_cp3l_x1_ss at 0.298 ns. tests/test_benches.py runs the bench on the extracted cell at tt and compares the hold of each edge with the characteriser's hold of the same cycle, within a tolerance that a swapped edge or a doubled hold exceeds. The characteriser's write check runs with the ff, sf and fs models, with its tests in tests/test_characterise.py. benches/window_hold_bank.sp searches the same hold for every bit of the bank and gives 0.771 ns at tt and 1.379 ns at ss, both for D rising, from ``signoff sim signoff/ppl_sg13g2.toml window_hold_csp3l_b4_x1 --samples 0``. tests/test_window_hold_bank.py runs it on a stand-in bank and compares it at tt with the characteriser's hold of the same cycle. The bank's rows are pending, ``ppl_sg13g2:spec:window_hold_csp3l_b4_x1_tt`` and ``_ss``, until the bank has the self-timed write.
    * - F24
      - At a 2 ns period the ss window is cut by the falling CLK, so the energy of a cycle reads low.
      - moderate
@@ -196,7 +196,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - With the clock stopped and D opposite to Q, leakage into a floating S can start a write with no clock edge, and a D glitch in the window can leave S part-way.
      - serious
      - S and R held at rest by a pull-up that the window switches off, and a keeper bench that stops CLK low and high for 100 us at ss with D opposite to Q and drives a D glitch inside the window.
-     - The pull-ups of each stack node are the complement of its stack and hold, as doc/cp3l_x1.rst describes, so the node is pulled up whenever it is not pulled down. benches/keeper_hold.sp adds the two stopped-clock cases and 50 ps glitches of D from -60 to 300 ps after CLK, and keeper_hold_cp3l_x1 passes with a worst of 0.028 VDD at tt and 0.024 VDD at ss in ``signoff run signoff/ppl_sg13g2.toml``. tests/test_benches.py runs the bench on a stand-in cell. The latch's bench with the same cases is pending, ``library:bench:keeper_hold_latch_stopped_clock``.
+     - The pull-ups of each stack node are the complement of its stack and hold, as doc/cp3l_x1.rst describes, so the node is pulled up whenever it is not pulled down. benches/keeper_hold.sp adds the two stopped-clock cases and 50 ps glitches of D from -60 to 300 ps after CLK, and keeper_hold_cp3l_x1 passes with a worst of 0.028 VDD at tt and 0.024 VDD at ss in ``signoff run signoff/ppl_sg13g2.toml``. tests/test_benches.py runs the bench on a stand-in cell. benches/keeper_hold_latch.sp has the same cases for CSP3L_X1, with P held low and then high for 100 us on a second latch driven from the bench, and 50 ps glitches of D inside a pulse of the generator. The stopped-pulse cases pass with at most 0.0013 VDD, but a glitch moves Q by 1.03 VDD at tt and 0.53 VDD at ss, because the latch's NAND and NOR take D directly while P is high, so ``ppl_sg13g2:spec:keeper_hold_csp3l_x1`` is pending. tests/test_keeper_hold_latch.py runs the bench on stand-ins.
    * - F30
      - A hold bracket that starts at the window end less the light-load write moves about three times at ss.
      - moderate

@@ -28,7 +28,7 @@ On a fresh machine, two commands build and check the library.
 |---|---|
 | `make layout` | GDS, LEF and the columns' netlists, with `python -m layout build` |
 | `make extract` | build/extracted, one netlist per cell from `signoff extract` |
-| `make characterise` | Liberty files at tt and ss in build/lib and Verilog models in build/verilog, from the extracted netlists |
+| `make characterise` | Liberty files at tt and ss in build/lib, with the latch's setup and hold as SPICE parameters beside them, and Verilog models in build/verilog, from the extracted netlists |
 
 The characteriser runs one ngspice deck per core and prints, for each cell and corner, its trials, processor time and elapsed time. doc/characterisation.rst describes the method. CI runs `make layout extract` and `make characterise` as stages of their own and prints the time of each, beside the number of cores.
 
@@ -36,7 +36,7 @@ The characteriser runs one ngspice deck per core and prints, for each cell and c
 
 The sign-off prints the time of each check, and its report, build/signoff/ppl_sg13g2/report.json, holds the same seconds. It records no time per cell, so after the test stage CI prints the seconds of each check from the report and, from `python -m report.signoff_time`, the seconds of each cell's tool runs. That figure adds up the elapsed time of every run of Magic, netgen, Icarus Verilog and ngspice in a folder of the cell or in a bench named after it, taken from the times of the run's command file and log in build/signoff/ppl_sg13g2. Runs that overlap are each counted in full, so the cells' figures add up to more than the sign-off's elapsed time. The runs of the planted faults and of the library-wide checks are counted apart.
 
-After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
+After a change to a layout or a schematic, `make views` copies the rebuilt LEF, Liberty, constraint and Verilog files from build/ into lef/, lib/ and verilog/, where the sign-off compares them with the ones it builds. `make clean` removes build/.
 
 ## Repository
 
