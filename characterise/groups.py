@@ -381,6 +381,29 @@ class Cell(Work):
             return f"q_time{tag}" in value and value[f"q_time{tag}"] - EDGE_B <= limit
         return True
 
+    def bit_trials(self, asked, parts):
+        """Whether each (search, offset) passes, one trial carrying a value of every bit for the same key and race.
+
+        A search carries its bit, its key (data slew, clock slew, kind, edge), its race and its limit.
+        """
+        packs = {}
+        for position, (found, value) in enumerate(asked):
+            packs.setdefault((found.key, found.race), {}).setdefault(found.bit, []).append((position, value))
+        trials, owners = [], []
+        for (key, race), by_bit in packs.items():
+            for index in range(max(len(entries) for entries in by_bit.values())):
+                chosen = {bit: entries[index] for bit, entries in by_bit.items() if index < len(entries)}
+                spare = next(iter(chosen.values()))[1]
+                offsets = [chosen[bit][1] if bit in chosen else spare for bit in range(len(self.bits))]
+                trials.append(self.constraint_trial(key[1], key[0], key[2], key[3], offsets, race))
+                owners.append(chosen)
+        values = self.run_split("constraints", trials, parts)
+        passed = [None] * len(asked)
+        for trial, value, chosen in zip(trials, values, owners):
+            for bit, (position, _) in chosen.items():
+                passed[position] = self.passes(trial, value, asked[position][0].limit, self.bits[bit][4])
+        return passed
+
     def constraints(self, delays):
         """Setup and hold tables of each bit, the bits' searches of a grid point and race run in the same trials."""
         bits = range(len(self.bits))
@@ -423,24 +446,7 @@ class Cell(Work):
                     f"{clock_slew / NS:.4g} ns, data slew {data_slew / NS:.4g} ns in {self.folder / 'constraints'}")
 
         def simulate(asked):
-            # one trial carries a value of every bit for the same point, kind, edge and race
-            packs = {}
-            for position, (found, value) in enumerate(asked):
-                packs.setdefault((found.key, found.race), {}).setdefault(found.bit, []).append((position, value))
-            trials, owners = [], []
-            for (key, race), by_bit in packs.items():
-                for index in range(max(len(entries) for entries in by_bit.values())):
-                    chosen = {bit: entries[index] for bit, entries in by_bit.items() if index < len(entries)}
-                    spare = next(iter(chosen.values()))[1]
-                    offsets = [chosen[bit][1] if bit in chosen else spare for bit in bits]
-                    trials.append(self.constraint_trial(key[1], key[0], key[2], key[3], offsets, race))
-                    owners.append(chosen)
-            values = self.run_split("constraints", trials, len(points))
-            passed = [None] * len(asked)
-            for trial, value, chosen in zip(trials, values, owners):
-                for bit, (position, _) in chosen.items():
-                    passed[position] = self.passes(trial, value, asked[position][0].limit, self.bits[bit][4])
-            return passed
+            return self.bit_trials(asked, len(points))
 
         def make(bit, key, race, centre, limit):
             found = search.Search(label(bit, key, race), centre)

@@ -74,10 +74,8 @@ def test_bit_that_loses_a_stored_one_stops(tmp_path):
 # window hold against the characteriser
 
 def characteriser_holds(folder, netlist, centres):
-    """Hold of a cycle without a write for each D edge in ns, the latest of the bits' own searches.
-
-    As in the characteriser, a trial moves every D of the bank at its own bit's offset and judges each bit by its own Q.
-    """
+    """Hold of a cycle without a write for each D edge in ns, the latest of the bits' own searches, run by the
+    characteriser's own packing of the bits into trials."""
     corner = spice.corners()["tt"]
     with ThreadPoolExecutor(2) as pool:
         work = groups.Cell(cells.CELLS["CSP3L_B4_X1"], corner, folder, pool, netlist=netlist)
@@ -85,29 +83,10 @@ def characteriser_holds(folder, netlist, centres):
         for edge, centre in centres.items():
             for bit in BITS:
                 found = search.Search(f"CSP3L_B4_X1 bit {bit} tt hold {edge} in {folder}", centre * NS)
-                found.edge, found.bit = edge, bit
+                found.bit, found.key, found.race, found.limit = bit, (SLEW, SLEW, "hold", edge), "quiet", None
                 searches.append(found)
-
-        def simulate(asked):
-            packs = {}
-            for position, (found, value) in enumerate(asked):
-                packs.setdefault(found.edge, {}).setdefault(found.bit, []).append((position, value))
-            trials, owners = [], []
-            for edge, by_bit in packs.items():
-                for index in range(max(len(entries) for entries in by_bit.values())):
-                    chosen = {bit: entries[index] for bit, entries in by_bit.items() if index < len(entries)}
-                    spare = next(iter(chosen.values()))[1]
-                    offsets = [chosen[bit][1] if bit in chosen else spare for bit in BITS]
-                    trials.append(work.constraint_trial(SLEW, SLEW, "hold", edge, offsets, race="quiet"))
-                    owners.append(chosen)
-            passed = [None] * len(asked)
-            for trial, value, chosen in zip(trials, work.run_split("hold", trials, 2), owners):
-                for bit, (position, _) in chosen.items():
-                    passed[position] = work.passes(trial, value, tag=work.bits[bit][4])
-            return passed
-
-        search.run(searches, simulate)
-    return {edge: max(found.result for found in searches if found.edge == edge) / NS for edge in centres}
+        search.run(searches, lambda asked: work.bit_trials(asked, 2))
+    return {edge: max(found.result for found in searches if found.key[3] == edge) / NS for edge in centres}
 
 
 # the bench read 5.0 ps above the characteriser for D rising and 4.0 ps for D falling at tt, so the tolerance of
