@@ -200,3 +200,51 @@ benches/keeper_hold_latch.sp pulls 1 uA against Q after each write, holds P low 
 
 The figures come from ``signoff sim signoff/ppl_sg13g2.toml keeper_hold_csp3l_x1 --samples 0`` at each corner. A glitch of D inside the pulse reaches the NAND and NOR directly while P is high, and at tt a glitch to 1 flips a stored 0. The row is pending until the latch holds s and r as CP3L_X1 does.
 
+
+Designs tried for the self-timed write
+--------------------------------------
+
+The bank's hold rows need the pulse to end soon after it has started a write, which in turn needs a latch that holds s or r once its gate has pulled it, as CP3L_X1 does. Three designs have been measured against the hold rows. Only the first is built. The other two were run as scratch ngspice decks outside the repository, on the bench files of benches/ with the sign-off's model sections, with the cells given in the table, so their figures are not sign-off figures.
+
+Designs 2 and 3 share one latch. Its r is an OAI22 that rises while fall_in_n and D are both low and is then held high through a second branch gated by r_n until qd_n rises, that is until Q is written 0. Its s is the mirror AOI22 with s_b and qd_n. The holding branches are 0.3 um devices, r_n and s_b are minimum inverters, and the latch has 38 devices against 26. Its transmission gates, output stage and keeper are those of the built latch.
+
+.. list-table:: Bank figures of each design
+   :header-rows: 1
+   :widths: 22 14 10 10 16 14 14
+
+   * - Design
+     - Cells in the run
+     - Hold, tt
+     - Hold, ss
+     - P to PN skew, tt and ss
+     - Energy, activity 0, tt and ss
+     - Result
+   * - 1. Built latch, generator with P on PN and four devices a stage
+     - extracted, ``signoff sim`` of window_hold_csp3l_b4_x1
+     - 0.771 ns
+     - 1.379 ns
+     - -75 to -165 ps, -113 to -225 ps
+     - 0.916 extracted
+     - built, hold rows pending
+   * - 2. Self-timed latch, generator with P a NOR of clk_n and end and PN a NAND of CLK and end_n, one device and then two devices a stage
+     - both schematic
+     - 0.236 ns
+     - 0.373 ns
+     - -12 to 11 ps, -32 to 11 ps
+     - 1.048 at ss on the schematic
+     - writes at all five corners, energy over the limit
+   * - 3. Self-timed latch, generator of design 1 with three devices a stage
+     - generator extracted, latch schematic
+     - 0.466 ns
+     - 0.841 ns
+     - -70 to -146 ps, -94 to -236 ps
+     - 0.578, 0.566 on the schematic latch
+     - writes at all five corners, shared fanout fails
+
+The skew is the time of PN rising less that of P falling at the latch pins, over the four wire combinations of the shared fanout bench with a 375 ps CLK slew. Every write above is the shared fanout circuit with D settled, four latches at 50 fF, 375 ps CLK slew and none or 12.5 fF on each of P and PN, at tt, ss, ff, sf and fs.
+
+Design 2 meets both hold rows and the 40 ps and 60 ps skew bound on the schematic, but its generator pays for it in drive. The series PMOS of the NOR and the drivers that keep the skew within the bound with 12.5 fF on either net add about 20 um of gate that switches on every clock. In a cycle without a write at ss, the extracted generator of this design with four extracted latches of design 1 drew 121 fC against 85 fC for the built generator, which puts the bank's energy ratio at activity 0 near 1.3. A copy with about a third less drive and two devices in each stage drew 64 fC against 80 fC on the schematic, still well above the 42 fC of the built generator there. It kept the skew within -1 to 43 ps at ss and its hold at 0.241 ns at tt and 0.396 ns at ss, but its energy ratio at activity 0 was already 0.815 at ss on the schematic. Extraction nearly doubles the energy of the bank at activity 0 (0.51 on the schematic of design 1, 0.916 extracted), mostly in the two Metal2 lines of P and PN, so the generator has little room for extra drive.
+
+Design 3 keeps the built generator and cuts the hold by about 40 %. With two devices a stage instead of three, the write of 1 or 0 failed at tt, ff, sf and fs once PN carried 12.5 fF, so three is the shortest chain for it, and with the built latch the three-device chain fails the write at ff with 12.5 fF on PN. On the schematic latch, its energy ratios against sg13g2_dfrbp_1 are 0.578, 0.674 and 0.703 at tt for activity 0, 0.5 and 1, where the built latch with the same generator gives 0.587, 0.625 and 0.637, so the holding branches cost about 0.05 to 0.07 of the ratio at activity 0.5 and 1 before extraction. Its clk-Q ratio is 1.26 at tt and 1.30 at ss on the schematic latch, and 1.22 and 1.26 with the schematic of the built latch, so these runs say nothing yet about the extracted bank's 1.73 and 1.83. Its Liberty, characterised from the same netlists in a scratch build, gives a setup of 65 ps for D rising against P falling. In the shared fanout bench D rising at that setup pulls s down to 0.49 V, but s_b reaches only 0.22 V before P closes, so the hold never takes over and the 50 fF write of 1 fails at ss in every wire combination and at tt in two of the four. The same setup searched with 40 fF on Q instead of 1 fF came out at 64.6 ps, so the trial's load does not explain it. The latch needs a hold that takes over before P can close, for example s_b and r_n inverters switched well before s and r reach half the supply, and the 50 ps glitch case then needs a new look, since every self-timed variant tried still moved Q by 1.03 VDD at tt.
+
+With the generator of design 2 and with two other generators tried on the way to it, the operating point of the window hold and comparison benches left one bank's Q at 0.61 V, the metastable point of its keeper, and the first clock edge did not move it, because qd read that Q as 1 and D was 1. The benches start from the operating point, so a latch whose operating point can land there needs the benches to set Q before the first edge.

@@ -181,7 +181,7 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - The hold rows might be out of reach, and without a rule for unmet hold rows the core list could never start.
      - serious
      - Hold rows come under the three-design rule with signoff's ``out_of_reach`` record.
-     - Both hold rows of CP3L_X1 pass with the second design measured, so no record is needed for them. The bank's rows are pending with the bank.
+     - Both hold rows of CP3L_X1 pass with the second design measured, so no record is needed for them. The bank's rows are pending. Three designs of the bank have been measured, the built one in the sign-off and two self-timed ones in runs outside it, and the CSP3L cells document lists their holds under Designs tried for the self-timed write. The specification's ``out_of_reach`` record for these rows is not set, because the locked limits are not the project's to edit.
    * - F27
      - A patch that removes one device a stage passes the slow-corner row, so the faults check would fail on every landing.
      - serious
@@ -206,4 +206,4 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - A skew rule of 1.3 times breaks for small or negative constraints.
      - moderate
      - The largest skew may move the latch's setup and hold by at most 40 ps at tt and 60 ps at ss, in either direction.
-     - Pending with the CSP3L issue, which sizes the generator for it, ``library:check:latch_skew_bound``.
+     - Pending, ``library:check:latch_skew_bound``. A generator with P and PN ending from one node kept the skew within -12 to 11 ps at tt and -32 to 11 ps at ss on the schematic, but put the bank's energy at activity 0 over the limit, as the CSP3L cells document gives under Designs tried for the self-timed write.
