@@ -245,6 +245,6 @@ The skew is the time of PN rising less that of P falling at the latch pins, over
 
 Design 2 meets both hold rows and the 40 ps and 60 ps skew bound on the schematic, but its generator pays for it in drive. The series PMOS of the NOR and the drivers that keep the skew within the bound with 12.5 fF on either net add about 20 um of gate that switches on every clock. In a cycle without a write at ss, the extracted generator of this design with four extracted latches of design 1 drew 121 fC against 85 fC for the built generator, which puts the bank's energy ratio at activity 0 near 1.3. A copy with about a third less drive and two devices in each stage drew 64 fC against 80 fC on the schematic, still well above the 42 fC of the built generator there. It kept the skew within -1 to 43 ps at ss and its hold at 0.241 ns at tt and 0.396 ns at ss, but its energy ratio at activity 0 was already 0.815 at ss on the schematic. Extraction nearly doubles the energy of the bank at activity 0 (0.51 on the schematic of design 1, 0.916 extracted), mostly in the two Metal2 lines of P and PN, so the generator has little room for extra drive.
 
-Design 3 keeps the built generator and cuts the hold by about 40 %. With two devices a stage instead of three, the write of 1 or 0 failed at tt, ff, sf and fs once PN carried 12.5 fF, so three is the shortest chain for it, and with the built latch the three-device chain fails the write at ff with 12.5 fF on PN. On the schematic latch, its energy ratios against sg13g2_dfrbp_1 are 0.578, 0.674 and 0.703 at tt for activity 0, 0.5 and 1, where the built latch with the same generator gives 0.587, 0.625 and 0.637, so the holding branches cost about 0.05 to 0.07 of the ratio at activity 0.5 and 1 before extraction. Its clk-Q ratio is 1.26 at tt and 1.30 at ss on the schematic latch, and 1.22 and 1.26 with the schematic of the built latch, so these runs say nothing yet about the extracted bank's 1.73 and 1.83. Its Liberty, characterised from the same netlists in a scratch build, gives a setup of 65 ps for D rising against P falling. In the shared fanout bench D rising at that setup pulls s down to 0.49 V, but s_b reaches only 0.22 V before P closes, so the hold never takes over and the 50 fF write of 1 fails at ss in every wire combination and at tt in two of the four. The same setup searched with 40 fF on Q instead of 1 fF came out at 64.6 ps, so the trial's load does not explain it. A copy of that latch whose s_b and r_n inverters switch early, with a 1.0 um PMOS for s_b and a 0.5 um NMOS for r_n, gave a setup of 67 ps and the same failures. In both copies the second run of the bench closed P 2 to 21 ps earlier than the first run that placed D, so D met the generator's real edge a few picoseconds inside the Liberty's setup. A latch setup defined as the latest D that is still captured has no margin at all, and a self-timed latch fails outright just inside it. The next design therefore needs a setup with margin, for example by the push-out of D to Q as for the self-pulsed cells, besides a latch whose hold takes over before P can close. The 50 ps glitch case also needs a new look, since every self-timed variant tried still moved Q by 1.03 VDD at tt.
+Design 3 keeps the built generator and cuts the hold by about 40 %. With two devices a stage instead of three, the write of 1 or 0 failed at tt, ff, sf and fs once PN carried 12.5 fF, so three is the shortest chain for it, and with the built latch the three-device chain fails the write at ff with 12.5 fF on PN. On the schematic latch, its energy ratios against sg13g2_dfrbp_1 are 0.578, 0.674 and 0.703 at tt for activity 0, 0.5 and 1, where the built latch with the same generator gives 0.587, 0.625 and 0.637, so the holding branches cost about 0.05 to 0.07 of the ratio at activity 0.5 and 1 before extraction. Its clk-Q ratio is 1.26 at tt and 1.30 at ss on the schematic latch, and 1.22 and 1.26 with the schematic of the built latch, so these runs say nothing yet about the extracted bank's 1.73 and 1.83. Its Liberty, characterised from the same netlists in a scratch build, gives a setup of 65 ps for D rising against P falling. In the shared fanout bench D rising at that setup pulls s down to 0.49 V, but s_b reaches only 0.22 V before P closes, so the hold never takes over and the 50 fF write of 1 fails at ss in every wire combination and at tt in two of the four. The same setup searched with 40 fF on Q instead of 1 fF came out at 64.6 ps, so the trial's load does not explain it. A copy of that latch whose s_b and r_n inverters switch early, with a 1.0 um PMOS for s_b and a 0.5 um NMOS for r_n, gave a setup of 67 ps and the same failures. In both copies the second run of the bench closed P 2 to 21 ps earlier than the first run that placed D, so D met the generator's real edge a few picoseconds inside the Liberty's setup. A latch setup defined as the latest D that is still captured has no margin at all, and a self-timed latch fails outright just inside it. With every setup of those tables moved 10, 20 or 40 ps earlier, all the writes passed, but D rising at the Liberty's hold, 69 to 116 ps before P closed, then wrote 1 in the cycle that should write nothing, at tt with 12.5 fF on PN and at ss with no wire. The setup and the hold of this latch meet at one instant, the moment its hold takes over, so both tables sit on the edge that the generator's real P moves by a few picoseconds. The next design therefore needs setup and hold with margin, for example by the push-out of D to Q as for the self-pulsed cells, besides a latch whose hold takes over before P can close. The 50 ps glitch case also needs a new look, since every self-timed variant tried still moved Q by 1.03 VDD at tt.
 
 With the generator of design 2 and with two other generators tried on the way to it, the operating point of the window hold and comparison benches left one bank's Q at 0.61 V, the metastable point of its keeper, and the first clock edge did not move it, because qd read that Q as 1 and D was 1. The benches start from the operating point, so a latch whose operating point can land there needs the benches to set Q before the first edge.
