@@ -185,6 +185,49 @@ class Cell(Work):
                 trial.at(f"{edge}_end{tag}", f"v({q})", time + HIGH - ramp(slew))
         return trial
 
+    def others_low_trial(self, slew, load):
+        """A bank's bits written 0 one at a time while every other bit holds 0.
+
+        The first edge stores 1 in bit 0 alone, and each later edge moves the 1 on to the next bit, so that edge
+        index + 1 writes 0 into bit index.
+        """
+        vdd = self.corner.vdd
+        edges = [EDGE_A + index * (EDGE_B - EDGE_A) for index in range(len(self.bits) + 1)]
+        waves = {"clk": clock(self.corner, slew, edges, [HIGH] * len(edges))}
+        for index, (_, _, _, d, _) in enumerate(self.bits):
+            steps = [(edges[index - 1] + QUIET_DATA, vdd, DATA_SLEW)] if index else []
+            waves[d] = wave(vdd if index == 0 else 0.0, steps + [(edges[index] + QUIET_DATA, 0.0, DATA_SLEW)])
+        trial = Trial(waves, self.output_loads(load), edges[-1] + HIGH)
+        trial.edges = edges[1:]
+        for (_, _, q, _, tag), time in zip(self.bits, trial.edges):
+            trial.at(f"low_start{tag}", f"v({q})", time - ramp(slew))
+            for share in (0.2, 0.5, 0.8):
+                trial.crossing(f"low_fall_{round(share * 100)}{tag}", f"v({q})", share * vdd, "fall", after=time - ramp(slew))
+            trial.at(f"low_end{tag}", f"v({q})", time + HIGH - ramp(slew))
+        return trial
+
+    def others_low(self):
+        """Fall delay and transition tables of each bit of a bank written 0 while every other bit holds 0."""
+        trials = [self.others_low_trial(slew, load) for slew in SLEWS for load in LOADS]
+        values = self.run_split("others_low", trials, 7)
+        found = []
+        for bit, (output, _, _, _, tag) in enumerate(self.bits):
+            tables = {"cell_fall": [], "fall_transition": []}
+            for index, slew in enumerate(SLEWS):
+                for name in tables:
+                    tables[name].append([])
+                for load_index, load in enumerate(LOADS):
+                    position = index * len(LOADS) + load_index
+                    value, time = values[position], trials[position].edges[bit]
+                    if not (right(self.corner, value[f"low_start{tag}"], 1) and right(self.corner, value[f"low_end{tag}"], 0)):
+                        raise spice.CharacteriseError(f"{self.cell.name} at {self.corner.name}: {output} did not fall alone "
+                                                      f"at slew {slew / NS:.4g} ns and load {load / PF:.4g} pF in "
+                                                      f"{self.folder / 'others_low'}")
+                    tables["cell_fall"][-1].append(value[f"low_fall_50{tag}"] - time)
+                    tables["fall_transition"][-1].append(abs(value[f"low_fall_80{tag}"] - value[f"low_fall_20{tag}"]))
+            found.append(tables)
+        return found
+
     def delay(self):
         """Delay and transition tables and the output energy of each bit, the energy shared evenly between the bits."""
         trials = [self.delay_trial(slew, load) for slew in SLEWS for load in LOADS]
@@ -528,9 +571,11 @@ def characterise(cell, corner, folder, pool, netlist=None):
     """Every group of a register or bank at one corner, as the result dict that the Liberty writer reads."""
     work = Cell(cell, corner, folder, pool, netlist)
     started = time.monotonic()
-    with ThreadPoolExecutor(2) as side:
+    with ThreadPoolExecutor(3) as side:
         power = side.submit(work.power)
         delay = side.submit(work.delay)
+        # a bit written alone discharges PN faster than four together, so a bank has a second table for that case
+        others_low = side.submit(work.others_low) if len(work.bits) > 1 else None
         leakage, input_energy, capacitance = power.result()
         delays = delay.result()
     mean_leakage = sum(leakage.values()) / len(leakage)
@@ -558,7 +603,8 @@ def characterise(cell, corner, folder, pool, netlist=None):
         timing = {"clk_to_q": dict(zip(outputs, [tables for tables, _ in delays])),
                   "q_energy_j": dict(zip(outputs, [energy for _, energy in delays])),
                   "setup_s": dict(zip(datas, [tables["setup"] for tables in constraints])),
-                  "hold_s": dict(zip(datas, [tables["hold"] for tables in constraints]))}
+                  "hold_s": dict(zip(datas, [tables["hold"] for tables in constraints])),
+                  "clk_to_q_others_low": dict(zip(outputs, others_low.result()))}
     return {
         "cell": cell.name,
         "kind": cell.kind,

@@ -438,6 +438,8 @@ def bank_cell(text, templates, result):
     if width < 2 or pins != expected:
         raise LibertyError(f"{cell}: pins {pins} do not fit the ff_bank model, which has input CLK, bus D and bus Q of one width")
     tables = Register(result, [(pin, (pin,)) for pin in outputs], [(pin, (pin,)) for pin in datas])
+    others_low = {pin: {name: result.table(("clk_to_q_others_low", pin, name), "slew_s", "load_f")
+                        for name in ("cell_fall", "fall_transition")} for pin in outputs}
     bus = templates.bus(width)
     cell_head(text, result)
     text.open("ff_bank", "IQ", "IQN", str(width))
@@ -454,6 +456,17 @@ def bank_cell(text, templates, result):
     for pin in outputs:
         text.open("pin", pin)
         tables.output(text, templates, pin)
+        # the fall of a bit written while every other bit holds 0, beside the fall of all bits together above
+        others = "&".join(f"!{other}" for other in outputs if other != pin)
+        text.open("timing")
+        text.quoted("related_pin", "CLK")
+        text.simple("timing_sense", "non_unate")
+        text.simple("timing_type", "rising_edge")
+        text.quoted("when", others)
+        template = templates.name("slew_by_load", tables.slew_index, tables.load_index)
+        for name, table in others_low[pin].items():
+            text.table(name, template, [tables.slew_index, tables.load_index], scaled(table, NS))
+        text.close()
         text.close()
     text.close()
 

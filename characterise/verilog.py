@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -103,9 +104,9 @@ def pins_of(cell):
     return pins
 
 
-def grid_delays(arc, name, clock, slew, load, load_name="load"):
+def grid_delays(arc, name, clock, slew, load, load_name="load", kinds=("cell_rise", "cell_fall")):
     delays = {}
-    for kind in ("cell_rise", "cell_fall"):
+    for kind in kinds:
         table = arc.table(kind)
         where = f"{name} {kind}"
         if len(table.indexes) != 2:
@@ -116,8 +117,38 @@ def grid_delays(arc, name, clock, slew, load, load_name="load"):
     return delays
 
 
+@dataclass(frozen=True)
+class BitTiming:
+    timing: Timing
+    fall_alone: float
+    others: tuple
+
+
+def bank_arcs(pin, clock, where):
+    """The CLK to Q arc of a bank bit without a when, and the arc whose when holds the other bits at 0."""
+    arcs = [group for group in pin.find("timing")
+            if group.attributes.get("related_pin") == clock and group.attributes.get("timing_type") == "rising_edge"]
+    plain = [group for group in arcs if "when" not in group.attributes]
+    conditional = [group for group in arcs if "when" in group.attributes]
+    if len(plain) != 1 or len(conditional) != 1:
+        raise LibertyError(f"{where}: {len(plain)} rising_edge arcs without a when and {len(conditional)} with one, "
+                           "not one of each")
+    return plain[0], conditional[0]
+
+
+def others_low(when, pins, own, where):
+    """The other outputs of a when that holds each of them at 0, in the order of the when."""
+    names = []
+    for term in when.split("&"):
+        name = term.strip()
+        if not name.startswith("!") or name[1:] not in pins or name[1:] == own:
+            raise LibertyError(f"{where}: when {when!r} is not every other output at 0")
+        names.append(name[1:])
+    return tuple(names)
+
+
 def bank_timing(cell):
-    """The timing of each bit of an ff_bank, by the bit's output and data pins."""
+    """The timing of each bit of an ff_bank, with its fall while the other bits hold 0 and the outputs of those bits."""
     name = cell.arguments[0] if cell.arguments else "?"
     bank = cell.one("ff_bank")
     if len(bank.arguments) != 3 or bank.arguments[:2] != ["IQ", "IQN"] or not bank.arguments[2].isdigit():
@@ -141,12 +172,18 @@ def bank_timing(cell):
         for pin in (q, d):
             if pin not in pins:
                 raise LibertyError(f"{cell.where()}: the ff_bank of {width} has no pin {pin}")
-        delays = grid_delays(pins[q].timing(clock, "rising_edge"), f"{name} {q}", clock, CLOCK_SLEW, LOAD)
+        plain, alone = bank_arcs(pins[q], clock, f"{name} {q}")
+        delays = grid_delays(plain, f"{name} {q}", clock, CLOCK_SLEW, LOAD)
+        fall_alone = grid_delays(alone, f"{name} {q} when {alone.attributes['when']}", clock, CLOCK_SLEW, LOAD,
+                                 kinds=("cell_fall",))["cell_fall"]
+        others = others_low(alone.attributes["when"], [f"{output}[{index}]" for index in range(width)], q, f"{name} {q}")
+        if len(set(others)) != width - 1:
+            raise LibertyError(f"{name} {q}: when {alone.attributes['when']!r} is not every other output at 0")
         setup = worst(pins[d].timing(clock, "setup_rising"), "setup", f"{name} {d}")
         hold = worst(pins[d].timing(clock, "hold_rising"), "hold", f"{name} {d}")
         if setup + hold <= 0:
             raise LibertyError(f"{name} {d}: setup {number(setup)} and hold {number(hold)} leave no window")
-        bits.append(Timing(q, clock, d, delays["cell_rise"], delays["cell_fall"], setup, hold))
+        bits.append(BitTiming(Timing(q, clock, d, delays["cell_rise"], delays["cell_fall"], setup, hold), fall_alone, others))
     if len(pins) != 2 * width + 1:
         raise LibertyError(f"{cell.where()}: pins {', '.join(sorted(pins))} are more than the ff_bank model's")
     return output, data, bits
@@ -235,15 +272,20 @@ def model(name, timing, source):
     return "\n".join(lines) + "\n"
 
 
+def port(pin):
+    """A bus bit as a scalar port name, Q[1] as Q_1."""
+    return re.sub(r"\[(\d+)\]$", r"_\1", pin)
+
+
 def bank_model(name, output, data, bits, source):
     """A bank of single-bit registers, each with the specify block of its own bit.
 
-    Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, which gives every bit the delay
-    and the delayed data of bit 0, so every bit is a module of its own. The bank repeats the bits' paths for the tools
-    that read them there, and Icarus applies bit 0's to every bit, which delays none by more than the bits differ.
+    Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, and applies the delay of the lowest
+    bit to every bit of a path on a vector, so the bank carries no paths and every bit is a module of its own.
+    Each bit reads the other bits' outputs for the condition of its second path.
     """
     width = len(bits)
-    clock = bits[0].clock
+    clock = bits[0].timing.clock
     lines = [
         f"// generated by python -m characterise from {source}, do not edit",
         "`timescale 1ns / 1ps",
@@ -254,21 +296,25 @@ def bank_model(name, output, data, bits, source):
         f"    input [{width - 1}:0] {data};",
         "",
     ]
-    for bit in range(width):
-        lines.append(f"    {name}_bit{bit} bit{bit} (.{output}({output}[{bit}]), .{clock}({clock}), .{data}({data}[{bit}]));")
-    lines += [
-        "",
-        "    // each bit's delays again, for tools that read the paths of the bank itself",
-        "    specify",
-        *[f"        (posedge {clock} *> ({timing.output} : {timing.data})) = ({number(timing.rise)}, {number(timing.fall)});"
-          for timing in bits],
-        "    endspecify",
-        "endmodule",
-        "`endcelldefine",
-    ]
-    for bit, timing in enumerate(bits):
+    for bit, found in enumerate(bits):
+        others = "".join(f", .{port(other)}({other})" for other in found.others)
+        lines.append(f"    {name}_bit{bit} bit{bit} (.{output}({output}[{bit}]), .{clock}({clock}), .{data}({data}[{bit}]){others});")
+    lines += ["endmodule", "`endcelldefine"]
+    for bit, found in enumerate(bits):
+        timing = found.timing
         single = Timing(output, clock, data, timing.rise, timing.fall, timing.setup, timing.hold)
-        lines += ["", *model(f"{name}_bit{bit}", single, source).splitlines()[2:]]
+        text = model(f"{name}_bit{bit}", single, source).splitlines()[2:]
+        others = [port(other) for other in found.others]
+        head = f"module {name}_bit{bit} ({output}, {clock}, {data});"
+        text[text.index(head)] = f"module {name}_bit{bit} ({output}, {clock}, {data}, {', '.join(others)});"
+        inputs = f"    input {clock}, {data};"
+        text[text.index(inputs)] = f"    input {clock}, {data}, {', '.join(others)};"
+        path = f"        (posedge {clock} => ({output} : {data})) = ({number(timing.rise)}, {number(timing.fall)});"
+        condition = " && ".join(f"!{other}" for other in others)
+        # where both paths hold, Icarus Verilog takes the shorter delay, the fall with the other bits at 0
+        text[text.index(path) + 1:text.index(path) + 1] = [
+            f"        if ({condition}) (posedge {clock} => ({output} : {data})) = ({number(timing.rise)}, {number(found.fall_alone)});"]
+        lines += ["", *text]
     return "\n".join(lines) + "\n"
 
 

@@ -59,12 +59,14 @@ Self-pulsed cells
 
 The CLK slew axis is 0.0186, 0.0575, 0.0966, 0.135, 0.174, 0.237 and 0.30 ns and ends at the specification's CLK max_transition. The load axis is 0.001, 0.004, 0.0085, 0.0145, 0.0234, 0.031 and 0.04 pF and ends at the X1 max_capacitance of Q. The constraint tables use the first and last slew for both CLK and D. The latch uses the same axes for P and D.
 
-Every trial of the bank drives all four bits and measures each of them in the same run, so the bank takes the trials of one ``ff``. Its Liberty gives each bit its own tables.
+Every trial of the bank drives all four bits and measures each of them in the same run, so the bank takes the trials of one ``ff``, with one more delay trial for each table point. Its Liberty gives each bit its own tables.
 
 Delay and energy
 ~~~~~~~~~~~~~~~~
 
 A delay trial writes 0 with edge A, 1 with edge B and 0 with edge C, and measures clk-Q from CLK at 50 % to Q at 50 % and the 20 % to 80 % transition of each write. The internal energy of an edge is the charge that VDD delivers from the start of the clock ramp to the start of the falling clock, times VDD, less the mean leakage over that time. The rising edge also gives up the C V\ :sup:`2` that charges the load. In the bank all four bits write at once. Each bit's table holds a quarter of that energy and three quarters of the energy of a rising CLK without a write, which is the energy of a cycle in which that bit alone writes.
+
+A falling write of a bank bit discharges the bit's fall_in_n node through its transmission gate into PN, and every bit that holds 1 before the edge has that gate open. PN therefore falls later the more bits hold 1, and the fall of Q with it, while P, an inverter on PN, sees the other bits' load on both nets and the rise of Q hardly moves. The delay trial writes all four bits together, which is the slowest fall. A second trial at every table point writes 1 into bit 0 alone with its first edge, and each later edge moves the 1 on to the next bit, so that every bit is written 0 while the other bits hold 0. That is the fastest fall. Its cell_fall and fall_transition form a second ``rising_edge`` arc of the bit, whose ``when`` holds every other Q at 0. OpenSTA takes both arcs, the second for the earliest arrival and the first for the latest.
 
 The power trials toggle CLK with D equal to Q and toggle D with CLK low, each in both states of Q, and give the Liberty's input energy per state. The capacitance of an input is the charge that its source delivers over the ramp and 100 ps after it, over VDD, taken at the first slew as the mean of both states of Q. The bank moves every D together, so each D takes a quarter of the energy of a D edge, and its CLK energy is that of the whole cell.
 
@@ -215,33 +217,33 @@ The characteriser prints the trials and CPU seconds of every cell and corner, an
      - CPU at ss
    * - CP3L_X1
      - 246
-     - 138 s
+     - 130 s
      - 238
-     - 136 s
+     - 124 s
    * - CSP3L_B4_X1
-     - 222
-     - 331 s
-     - 222
-     - 356 s
+     - 271
+     - 532 s
+     - 271
+     - 578 s
    * - CSP3L_X1
      - 210
-     - 80 s
+     - 74 s
      - 210
-     - 79 s
+     - 73 s
    * - CSP3L_PG_X1
      - 58
-     - 29 s
+     - 24 s
      - 58
-     - 30 s
+     - 24 s
 
-That run took 2 min 43 s of wall time for both corners and 1179 s of CPU. A trial of CP3L_X1 now costs about 0.6 s of CPU, against 1.2 s with the window that covered the whole write, because its trials run to the end of a window of about a third the length. A trial of the bank still costs about 1.5 s.
+That run took 3 min 32 s of wall time for both corners and 1559 s of CPU. A trial of CP3L_X1 now costs about 0.6 s of CPU, against 1.2 s with the window that covered the whole write, because its trials run to the end of a window of about a third the length. A trial of the bank costs about 2 s. The 49 trials of the fall with the other bits at 0 run five clock edges each, and they added about 200 s of CPU a corner to the 331 s and 356 s of the run before them.
 
 The bank alone at ss on 2 cores, from ``taskset -c 0,1 python -m characterise build CSP3L_B4_X1 --corners ss --jobs 2`` with the other cores busy with other runs, took 222 trials, 684 s of CPU and 367 s of wall time, with its ff write check. The budget of 277 trials holds, but the CPU time is 2.4 times what the budget table's 0.4 s a trial for 40 devices, scaled to the bank's 128 devices, would give. In the CI run of the commit that added this paragraph, the four cells took 1138 s for both corners on 2 cores, inside the 20 minutes of the architecture's stage table, and the whole of CI took 3569 s of its 60 minutes.
 
 Results
 -------
 
-The figures of CP3L_X1 below come from ``python -m characterise build``, the run of the table above. Those of the other cells come from an earlier run of the same command with ``--jobs 6``, whose values the later runs moved by no more than 2 ps.
+The figures of CP3L_X1 below and the bank's falls with every other bit at 0 come from ``python -m characterise build``, the run of the table above. Those of the other cells come from an earlier run of the same command with ``--jobs 6``, whose values the later runs moved by no more than 2 ps.
 
 .. list-table:: CP3L_X1
    :header-rows: 1
@@ -360,6 +362,12 @@ The fall path follows PN, which closes it 117 to 318 ps before P falls, so the s
    * - clk-Q rise and fall, 0.0966 ns, 0.0234 pF
      - 446.5 and 389.3 ps
      - 713.6 and 627.4 ps
+   * - clk-Q fall with every other bit at 0, 0.0186 ns, 0.001 pF
+     - 245.9 ps
+     - 407.5 ps
+   * - clk-Q fall with every other bit at 0, 0.0966 ns, 0.0234 pF
+     - 342.2 ps
+     - 546.8 ps
    * - setup, D rising and falling, fastest slews
      - -304.2 and -188.4 ps
      - -511.4 and -322.1 ps
@@ -382,7 +390,7 @@ The fall path follows PN, which closes it 117 to 318 ps before P falls, so the s
      - 699 pW
      - 4217 pW
 
-The clk-Q of the bank is that of the generator's P start followed by a latch write, so it is 1.8 to 2.1 times that of CP3L_X1 at 0.0966 ns and 0.0234 pF. Its setup is negative at every table point, because D that arrives after CLK is still written early in the long pulse, and its hold follows the end of P.
+The clk-Q of the bank is that of the generator's P start followed by a latch write, so it is 1.8 to 2.1 times that of CP3L_X1 at 0.0966 ns and 0.0234 pF. The rise tables and the fall tables without a ``when`` are those of all four bits written together, and the second fall tables those of a bit written 0 while the other bits hold 0. In the run of tests/test_bank_bit_delay.py, described below, every rise and every fall with the other bits all at 0 or all at 1 lay within 0.9 % of its table at tt and ss. A fall beside one other bit at 1 took 356.6 ps at tt and 571.4 ps at ss, and beside two 371.3 ps and 596.7 ps. These lie between the two fall tables, and no single table holds them within 5 %. Its setup is negative at every table point, because D that arrives after CLK is still written early in the long pulse, and its hold follows the end of P.
 
 Checks of the method
 --------------------
@@ -395,7 +403,9 @@ tests/test_characterise.py also holds the deck fixture of each cell kind, the co
 
 ``signoff run`` with only the ``liberty`` and ``arcs`` checks, on a copy of the configuration that reads the Liberty and Verilog of ``python -m characterise build --jobs 6``, passed the liberty check and 182 of the 188 arcs items. The sign-off drives P and PN as exact complements and judges a hold from a cycle with a write. It therefore finds the latch's setup of D falling too long by about the generator's skew, at tt and ss, and the bank's hold of D falling at ss too long for a cycle with a write. In a cycle without a write, with Q and D at 1 through the clock edge, D falling 700 ps after CLK still writes 0 at ss, and Q holds without a glitch past 10 % only from about 860 ps.
 
-tests/test_liberty.py writes the register case of tests/cases/results_cp3l_x1_tt.json together with a latch, a generator and a bank built from it in tests/cell_results.py, and OpenSTA and Yosys must read that library with no warning. The tests read back every table that the writers place, and reject a missing, short, garbled or non-finite value, an axis that ends past or short of its limit and a ``when`` that names no pin.
+tests/test_bank_bit_delay.py holds the bank's clk-Q to the committed Liberty. It runs the extracted bank at tt and ss, with a CLK slew of 0.0966 ns and 0.0234 pF on every Q, through 22 edges. Each bit is written 1 and then 0 while the other bits hold 0, all four are written, each bit is written 0 and then 1 while the other bits hold 1, all four are written again, and one bit falls beside one and then two bits at 1. Each Q edge must lie within 5 % or 2 ps of the table whose ``when`` holds in the state before the edge, of the table without a ``when`` where the other bits all hold 1 or for a rise, and between the two fall tables otherwise. The tests of its parts take the arc of each case, the two fall tables in either order, a value just inside and just past 5 % and the 2 ps floor, and fail on a missing or garbled measurement, a Q off its rail and a bit without an arc that has no ``when``.
+
+tests/test_liberty.py writes the register case of tests/cases/results_cp3l_x1_tt.json together with a latch, a generator and a bank built from it in tests/cell_results.py, and OpenSTA and Yosys must read that library with no warning. OpenSTA must time a path through a bank bit's fall with the second fall table for the earliest arrival and the first for the latest. The tests read back every table that the writers place, and reject a missing, short, garbled or non-finite value, an axis that ends past or short of its limit and a ``when`` that names no pin.
 
 The sign-off re-simulates the delay and slew tables, the constraints, capacitance, energy and leakage in its ``arcs`` check. It never re-simulates the generator, which it judges by its shared fanout bench. tests/test_generator_arcs.py therefore runs the extracted generator in a deck of its own at tt and ss, with a CLK slew of 0.0966 ns and the last load of each net, and holds the start and end of P and PN in the built Liberty to the run within 5 % or 2 ps.
 
@@ -415,7 +425,7 @@ Each model is written from the typical Liberty, with its delays at 0.0966 ns and
      - CLK to Q, ``$setuphold`` on the rising CLK with delayed CLK and D
    * - CSP3L_B4_X1
      - four single-bit registers, one module each, on one CLK
-     - each bit's own CLK to Q and ``$setuphold`` in its module, and the CLK to Q paths again in the bank
+     - each bit's own CLK to Q, its fall with the other bits at 0 and ``$setuphold`` in its module, none in the bank
    * - CSP3L_X1
      - latch open while the delayed P is high, PN unused
      - P to Q, D to Q, ``$setuphold`` on the falling P, ``$width`` of P high
@@ -423,6 +433,6 @@ Each model is written from the typical Liberty, with its delays at 0.0966 ns and
      - P and PN pulse at their start and end times after a rising CLK
      - CLK to P and CLK to PN with the start and end as the two edges
 
-The delays of the generator are those of the last load of each net, which holds four latches and the wire load. Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, and would give every bit of the bank the delay and the delayed data of bit 0. Each bit of the bank is therefore a module with its own ``specify`` block. The bank repeats each bit's CLK to Q path, which the sign-off reads there, and Icarus applies the path of bit 0 to every bit.
+The delays of the generator are those of the last load of each net, which holds four latches and the wire load. Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, and would give every bit of the bank the delay and the delayed data of bit 0. A path on the whole Q bus fares no better, because Icarus applies the delay of bit 0 to every bit, so that a bit falling while Q[0] held or rose took the rising delay. Each bit of the bank is therefore a module with its own ``specify`` block, and the bank has none. A bit's module reads the other bits' Q, and its second path, conditioned on all of them at 0, gives the fall of that arc. Where both paths hold, the simulator takes the shorter delay. The sign-off reads the CLK to Q delays of the bank in the bank's own ``specify`` block, so its liberty check misses them, and signoff/pending lists that item.
 
-Icarus Verilog 13 and Verilator run no timing checks and make the delayed signals plain copies of CLK and D, so on this machine a D edge inside the negative setup is not captured in simulation. tests/test_verilog.py keeps that case as an expected miss, and signoff/pending lists it. Its other tests simulate each model with a bench from tests/cases and compare the times of its output edges with the Liberty.
+Icarus Verilog 13 and Verilator run no timing checks and make the delayed signals plain copies of CLK and D, so on this machine a D edge inside the negative setup is not captured in simulation. tests/test_verilog.py keeps that case as an expected miss, and signoff/pending lists it. Its other tests simulate each model with a bench from tests/cases and compare the times of its output edges with the Liberty. tests/cases/bank_fall_bench.v writes bits 0 while Q[0] holds 0, rises and falls, and every Q edge of the committed bank model must come at the delay of the Liberty arc that its state selects, within 1 ps.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document is the project's review table for ppl_sg13g2. The first table lists the findings F1 to F12 of the design review of the architecture, the second the findings F13 to F17 of its second review, the third the findings F18 to F22 of the review of the amendments, and the fourth the findings F23 to F31 of the third review. Every row gives the failing case, the fix and the test or run that covers it. An item that is not built yet is marked pending with its key in signoff/pending, and a run is cited by the command that made it.
+This document is the project's review table for ppl_sg13g2. The first table lists the findings F1 to F12 of the design review of the architecture, the second the findings F13 to F17 of its second review, the third the findings F18 to F22 of the review of the amendments, the fourth the findings F23 to F31 of the third review, and the last a fault that the project's own runs found. Every row gives the failing case, the fix and the test or run that covers it. An item that is not built yet is marked pending with its key in signoff/pending, and a run is cited by the command that made it.
 
 .. list-table:: Findings of the design review of the architecture
    :header-rows: 1
@@ -207,3 +207,18 @@ This document is the project's review table for ppl_sg13g2. The first table list
      - moderate
      - The largest skew may move the latch's setup and hold by at most 40 ps at tt and 60 ps at ss, in either direction.
      - Pending, ``library:check:latch_skew_bound``. A generator with P and PN ending from one node kept the skew within -12 to 11 ps at tt and -32 to 11 ps at ss on the schematic, but put the bank's energy at activity 0 over the limit, as the CSP3L cells document gives under Designs tried for the self-timed write.
+
+.. list-table:: Findings of the project's runs
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A bank bit written 0 while the other bits hold 0 falls 12 % sooner than its one table.
+     - serious
+     - A second fall arc, whose when holds the other bits at 0, in Liberty and Verilog.
+     - tests/test_bank_bit_delay.py and tests/test_verilog.py

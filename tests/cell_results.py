@@ -102,6 +102,10 @@ def bank():
         "footprint": "csp3l_b4",
         "pins": {**dict.fromkeys(outputs, "output"), "CLK": "input", **dict.fromkeys(datas, "input")},
         "clk_to_q": {pin: shifted_tables(base["clk_to_q"], bit * PS) for bit, pin in enumerate(outputs)},
+        # a bit written alone falls 40 ps sooner than with all four
+        "clk_to_q_others_low": {pin: {"cell_fall": shifted(base["clk_to_q"]["cell_fall"], (bit - 40) * PS),
+                                      "fall_transition": shifted(base["clk_to_q"]["fall_transition"], -2 * PS)}
+                                for bit, pin in enumerate(outputs)},
         "q_energy_j": {pin: copy.deepcopy(base["q_energy_j"]) for pin in outputs},
         "setup_s": {pin: {edge: shifted(table, bit * PS) for edge, table in base["setup_s"].items()} for bit, pin in enumerate(datas)},
         "hold_s": {pin: {edge: shifted(table, bit * PS) for edge, table in base["hold_s"].items()} for bit, pin in enumerate(datas)},

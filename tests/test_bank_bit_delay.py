@@ -174,9 +174,6 @@ def committed_arcs(corner_name):
 
 # the row: every bit's clk-Q within 5 % or 2 ps of the Liberty, at tt and ss
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="a bit written 0 while the other bits hold 0 discharges PN alone and falls 12 % sooner than "
-                          "the one Liberty table, which holds for all four bits written together")
 def test_bank_bit_delay_row(tmp_path):
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         runs = {name: pool.submit(simulate, name, tmp_path / name) for name in CORNERS}

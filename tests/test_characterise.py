@@ -457,6 +457,60 @@ def test_bank_bits_find_their_own_boundaries(order):
     assert work.trials <= 12 + 16 * 8 + 8
 
 
+# fall of a bank bit with the other bits at 0
+
+class Falls(groups.Cell):
+    """A bank whose trials give each bit a fall at a fixed delay after its own edge in place of ngspice."""
+
+    def __init__(self, delays, stuck=None):
+        super().__init__(cells.CELLS["CSP3L_B4_X1"], spice.corners()["tt"], Path("unused"), None, netlist=Path("unused.spice"))
+        self.delays, self.stuck = delays, stuck
+
+    def run_split(self, group, trials, parts):
+        self.trials += len(trials)
+        values = []
+        for trial in trials:
+            value = {}
+            for bit, (_, _, _, _, tag) in enumerate(self.bits):
+                time = trial.edges[bit] + self.delays[bit]
+                value |= {f"low_start{tag}": self.corner.vdd, f"low_fall_20{tag}": time + 10 * PS, f"low_fall_50{tag}": time,
+                          f"low_fall_80{tag}": time - 10 * PS, f"low_end{tag}": self.corner.vdd if bit == self.stuck else 0.0}
+            values.append(value)
+        return values
+
+
+def level_at(points, time):
+    """The value of a PWL wave at a time that no ramp crosses."""
+    return [level for start, level in points if start <= time][-1]
+
+
+def test_others_low_trial_holds_one_bit_at_1_for_each_edge():
+    work = Falls([300 * PS] * 4)
+    trial = work.others_low_trial(groups.SLEWS[2], groups.LOADS[4])
+    edges = [groups.EDGE_A, *trial.edges]
+    assert [round(edge / PS) for edge in edges] == [300, 3600, 6900, 10200, 13500]
+    for bit in range(4):
+        data = trial.waves[f"d{bit}"]
+        # each bit stores 1 on the edge before its own and 0 on its own, while every other bit stores 0
+        assert [level_at(data, edge) for edge in edges] == [work.corner.vdd if index == bit else 0.0 for index in range(5)]
+        assert f"low_fall_50_{bit}" in trial.names() and f"low_end_{bit}" in trial.names()
+    assert trial.stop == pytest.approx(edges[-1] + groups.HIGH)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_others_low_tables_take_each_bits_own_edge(order):
+    delays = [(340 + 2 * bit) * PS for bit in order]
+    tables = Falls(delays).others_low()
+    for bit, found in enumerate(tables):
+        assert all(value == pytest.approx(delays[bit]) for row in found["cell_fall"] for value in row)
+        assert all(value == pytest.approx(20 * PS) for row in found["fall_transition"] for value in row)
+
+
+def test_others_low_bit_that_stays_high_stops():
+    with pytest.raises(spice.CharacteriseError, match=r"Q\[2\] did not fall alone"):
+        Falls([300 * PS] * 4, stuck=2).others_low()
+
+
 # hold bracket of a cycle without a write
 
 def test_hold_bracket_starts_at_the_window_end():

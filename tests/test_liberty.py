@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -278,7 +279,27 @@ def test_opensta_reads_every_model(tmp_path):
     assert status == 0, output
     assert "Warning" not in output and "Error" not in output, output
     assert "Latch En to Q" in output and "Latch D to Q" in output, output
-    assert output.count("Reg Clk to Q") == 1 + 2 + 4, output
+    # each bit of the bank has a second arc for its fall with the other bits at 0
+    assert output.count("Reg Clk to Q") == 1 + 2 + 8, output
+    assert "when (!Q[0]*!Q[1])*!Q[2]" in output, output
+
+
+def test_opensta_takes_both_bank_falls(tmp_path):
+    """The fall with the other bits at 0 for the earliest arrival, the fall of all four for the latest."""
+    path = library_of(tmp_path, cell_results.bank())
+    (tmp_path / "top.v").write_text("module top (CLK, D, Q);\n    input CLK;\n    input [3:0] D;\n    output [3:0] Q;\n"
+                                    "    CSP3L_B4_X1 bank (.CLK(CLK), .D(D), .Q(Q));\nendmodule\n")
+    script = tmp_path / "paths.tcl"
+    script.write_text(f"read_liberty {path}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      "create_clock -name clock -period 10 [get_ports CLK]\nset_load 0.0234 [get_ports Q]\n"
+                      "set_input_transition 0.0966 [get_ports CLK]\n"
+                      "foreach kind {min max} { puts $kind; report_checks -path_delay $kind -fall_to [get_ports Q[2]] "
+                      "-format end -digits 5 -unconstrained }\n")
+    status, output = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert status == 0, output
+    arrivals = dict(re.findall(r"^(min|max)$.*?^Q\[2\] \(output\)\s+\S+\s+(\S+)", output, re.M | re.S))
+    # the case tables of the fall with the other bits at 0 lie 40 ps below those of all four
+    assert float(arrivals["max"]) - float(arrivals["min"]) == pytest.approx(0.040, abs=2e-5), output
 
 
 def test_yosys_reads_every_model(tmp_path):
@@ -372,13 +393,35 @@ def test_bank_bus_and_bits(tmp_path):
     assert outputs.attributes == {"bus_type": "bus4", "direction": "output", "function": "IQ", "max_capacitance": "0.04"}
     assert [group.arguments for group in outputs.find("pin")] == [[f"Q[{bit}]"] for bit in range(4)]
     for bit in range(4):
-        delay = outputs.one("pin", f"Q[{bit}]").timing("CLK", "rising_edge").table("cell_rise")
+        plain, _ = bank_arcs(outputs, bit)
+        delay = plain.table("cell_rise")
         assert delay.values[0][0] == pytest.approx(result["clk_to_q"][f"Q[{bit}]"]["cell_rise"][0][0] * 1e9)
         setup = datas.one("pin", f"D[{bit}]").timing("CLK", "setup_rising").table("rise_constraint")
         assert setup.values[0][0] == pytest.approx(result["setup_s"][f"D[{bit}]"]["rise"][0][0] * 1e9)
-    first = outputs.one("pin", "Q[0]").timing("CLK", "rising_edge").table("cell_rise").values[0][0]
-    last = outputs.one("pin", "Q[3]").timing("CLK", "rising_edge").table("cell_rise").values[0][0]
+    first = bank_arcs(outputs, 0)[0].table("cell_rise").values[0][0]
+    last = bank_arcs(outputs, 3)[0].table("cell_rise").values[0][0]
     assert last - first == pytest.approx(0.003)
+
+
+def bank_arcs(outputs, bit):
+    """The CLK arcs of a bank's bit, the one without a when first."""
+    arcs = outputs.one("pin", f"Q[{bit}]").find("timing")
+    assert [arc.attributes.get("timing_type") for arc in arcs] == ["rising_edge", "rising_edge"]
+    return sorted(arcs, key=lambda arc: "when" in arc.attributes)
+
+
+def test_bank_fall_with_other_bits_low(tmp_path):
+    result = cell_results.bank()
+    outputs = liberty.read(library_of(tmp_path, result)).one("cell", "CSP3L_B4_X1").one("bus", "Q")
+    for bit in range(4):
+        plain, alone = bank_arcs(outputs, bit)
+        assert "when" not in plain.attributes
+        assert alone.attributes["when"] == "&".join(f"!Q[{other}]" for other in range(4) if other != bit)
+        assert not alone.find("cell_rise") and not alone.find("rise_transition")
+        fall = result["clk_to_q_others_low"][f"Q[{bit}]"]["cell_fall"]
+        assert alone.table("cell_fall").values[2][4] == pytest.approx(fall[2][4] * 1e9)
+        # 40 ps sooner than the fall of all four bits
+        assert plain.table("cell_fall").values[2][4] - alone.table("cell_fall").values[2][4] == pytest.approx(0.040)
 
 
 def test_bank_when_names_bits(tmp_path):
@@ -431,6 +474,9 @@ MODEL_REJECTED = {
     "bank_missing_hold_bit": (cell_results.bank, nested(["hold_s", "D[1]"], drop), r"no hold_s.D\[1\]"),
     "bank_short_setup": (cell_results.bank, nested(["setup_s", "D[2]", "fall"], pop), r"setup_s.D\[2\].fall has 1 rows"),
     "bank_missing_pin": (cell_results.bank, nested(["pins", "D[3]"], drop), "do not fit the ff_bank model"),
+    "bank_missing_alone_bit": (cell_results.bank, nested(["clk_to_q_others_low", "Q[2]"], drop), r"no clk_to_q_others_low.Q\[2\]"),
+    "bank_short_alone_fall": (cell_results.bank, nested(["clk_to_q_others_low", "Q[1]", "cell_fall"], pop),
+                              r"clk_to_q_others_low.Q\[1\].cell_fall has 6 rows"),
     "bank_when_unknown_bit": (cell_results.bank, nested(["input_energy_j", "D[0]", 0, "when"], put("!CLK&!Q[4]")),
                               r"names Q\[4\], not a pin"),
     "bank_when_garbled": (cell_results.bank, nested(["input_energy_j", "D[0]", 0, "when"], put("!CLK&!Q[0")), "no product of pins"),

@@ -285,17 +285,28 @@ def test_bank_model(tmp_path):
     text = models["CSP3L_B4_X1"].read_text()
     assert "module CSP3L_B4_X1 (Q, CLK, D);" in text and "output [3:0] Q;" in text and "input [3:0] D;" in text
     _, _, bits = verilog.bank_timing(liberty.read(path).one("cell", "CSP3L_B4_X1"))
-    for bit, timing in enumerate(bits):
+    bank = text[:text.index("endmodule")]
+    # Icarus Verilog gives a path on the Q bus the edge of its lowest bit, so the bank itself has none
+    assert "specify" not in bank
+    for bit, found in enumerate(bits):
+        timing = found.timing
+        others = [other for other in range(4) if other != bit]
         assert (timing.output, timing.data) == (f"Q[{bit}]", f"D[{bit}]")
-        assert f"CSP3L_B4_X1_bit{bit} bit{bit} (.Q(Q[{bit}]), .CLK(CLK), .D(D[{bit}]));" in text
+        assert found.others == tuple(f"Q[{other}]" for other in others)
+        ports = "".join(f", .Q_{other}(Q[{other}])" for other in others)
+        assert f"CSP3L_B4_X1_bit{bit} bit{bit} (.Q(Q[{bit}]), .CLK(CLK), .D(D[{bit}]){ports});" in bank
         module = text[text.index(f"module CSP3L_B4_X1_bit{bit} "):]
         module = module[:module.index("endmodule")]
+        assert f"module CSP3L_B4_X1_bit{bit} (Q, CLK, D, {', '.join(f'Q_{other}' for other in others)});" in module
         assert f"(posedge CLK => (Q : D)) = ({liberty.number(timing.rise)}, {liberty.number(timing.fall)});" in module
+        condition = " && ".join(f"!Q_{other}" for other in others)
+        assert (f"if ({condition}) (posedge CLK => (Q : D)) = ({liberty.number(timing.rise)}, "
+                f"{liberty.number(found.fall_alone)});") in module
         assert f"$setuphold(posedge CLK, D, {liberty.number(timing.setup)}, {liberty.number(timing.hold)}, notifier" in module
-        assert f"(posedge CLK *> (Q[{bit}] : D[{bit}])) = ({liberty.number(timing.rise)}, {liberty.number(timing.fall)});" in text
+        assert found.fall_alone == pytest.approx(timing.fall - 0.040)
     # each bit keeps its own worst, one picosecond apart
-    assert [round(timing.hold - bits[0].hold, 6) for timing in bits] == [0.0, 0.001, 0.002, 0.003]
-    assert [round(timing.rise - bits[0].rise, 6) for timing in bits] == [0.0, 0.001, 0.002, 0.003]
+    assert [round(found.timing.hold - bits[0].timing.hold, 6) for found in bits] == [0.0, 0.001, 0.002, 0.003]
+    assert [round(found.timing.rise - bits[0].timing.rise, 6) for found in bits] == [0.0, 0.001, 0.002, 0.003]
 
 
 def test_bank_bits_store_their_own_data(tmp_path):
@@ -307,8 +318,83 @@ def test_bank_bits_store_their_own_data(tmp_path):
     assert finals[-1] == "0011"
     # bits 0 and 2 rise at the second edge, each after its own clk-Q
     second = [(value, time) for _, value, time in changes if 10.0 < time < 20.0]
-    assert second == [("0001", pytest.approx(10.0 + bits[0].rise, abs=0.0011)),
-                                                                 ("0101", pytest.approx(10.0 + bits[2].rise, abs=0.0011))]
+    assert second == [("0001", pytest.approx(10.0 + bits[0].timing.rise, abs=0.0011)),
+                      ("0101", pytest.approx(10.0 + bits[2].timing.rise, abs=0.0011))]
+
+
+# Q after each edge of tests/cases/bank_fall_bench.v, bit 3 first
+FALL_STATES = ["0000", "0110", "0100", "1000", "0001", "1010", "0101", "0000"]
+
+
+def bank_edges(bits, clock_time, states=FALL_STATES):
+    """Each bit's Q edge after the first clock edge, at the delay of the Liberty arc that the state before it selects."""
+    found = []
+    for index in range(1, len(states)):
+        before, after = states[index - 1][::-1], states[index][::-1]
+        edge = (index + 0.5) * clock_time
+        for bit, timing in enumerate(bits):
+            if before[bit] == after[bit]:
+                continue
+            if after[bit] == "1":
+                delay = timing.timing.rise
+            elif all(before[other] == "0" for other in range(len(bits)) if other != bit):
+                delay = timing.fall_alone
+            else:
+                delay = timing.timing.fall
+            found.append((f"q{bit}", after[bit], edge + delay))
+    return sorted(found, key=lambda change: (change[2], change[0]))
+
+
+def test_bank_edges_pick_the_arc_by_state():
+    timing = verilog.Timing("Q", "CLK", "D", 0.45, 0.39, -0.1, 0.8)
+    bits = [verilog.BitTiming(timing, 0.34, ()) for _ in range(4)]
+    edges = bank_edges(bits, 10.0, ["0000", "0011", "0010", "0000"])
+    # both rise, bit 0 falls beside bit 1 at 1, then bit 1 falls with the others at 0
+    assert edges == [("q0", "1", pytest.approx(15.45)), ("q1", "1", pytest.approx(15.45)),
+                     ("q0", "0", pytest.approx(25.39)), ("q1", "0", pytest.approx(35.34))]
+
+
+def check_bank_falls(folder, model, bits):
+    changes = run_bench(folder, model, "bank_fall_bench", {"CLOCK_TIME": CLOCK_TIME})
+    later = sorted([change for change in changes if change[2] > CLOCK_TIME], key=lambda change: (change[2], change[0]))
+    expected = bank_edges(bits, CLOCK_TIME)
+    assert [(name, value) for name, value, _ in later] == [(name, value) for name, value, _ in expected]
+    wrong = [(name, value, time, want) for (name, value, time), (_, _, want) in zip(later, expected) if abs(time - want) > 0.0011]
+    assert not wrong, f"Q edges away from their Liberty delay, as (bit, value, time, Liberty time): {wrong}"
+
+
+def test_bank_bits_fall_at_their_own_delay(tmp_path):
+    path, models = model_of(tmp_path, cell_results.bank())
+    _, _, bits = verilog.bank_timing(liberty.read(path).one("cell", "CSP3L_B4_X1"))
+    check_bank_falls(tmp_path, models["CSP3L_B4_X1"], bits)
+
+
+def test_committed_bank_falls_at_its_liberty_delay(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    [path] = sorted((root / "lib" / "tt").glob("*.lib"))
+    _, _, bits = verilog.bank_timing(liberty.read(path).one("cell", "CSP3L_B4_X1"))
+    check_bank_falls(tmp_path, root / "verilog" / "CSP3L_B4_X1.v", bits)
+
+
+def test_bank_without_alone_arc(tmp_path):
+    path = library_of(tmp_path, cell_results.bank())
+    lines = path.read_text().splitlines()
+    when = lines.index('          when : "!Q[0]&!Q[1]&!Q[3]";')
+    start = max(index for index in range(when) if lines[index].strip() == "timing () {")
+    end = next(index for index in range(when, len(lines)) if lines[index] == lines[start].replace("timing () {", "}"))
+    path.write_text("\n".join(lines[:start] + lines[end + 1:]) + "\n")
+    with pytest.raises(LibertyError, match=r"Q\[2\]: 1 rising_edge arcs without a when and 0 with one"):
+        verilog.write(path, tmp_path / "verilog")
+
+
+@pytest.mark.parametrize("when, message", [("!Q[0]&!Q[1]", "not every other output at 0"),
+                                           ("!Q[0]&!Q[1]&Q[3]", "not every other output at 0"),
+                                           ("!Q[0]&!Q[1]&!Q[2]", "not every other output at 0"),
+                                           ("!Q[0]&!Q[0]&!Q[1]", "not every other output at 0")])
+def test_bank_alone_arc_of_another_case(tmp_path, when, message):
+    path = edited(library_of(tmp_path, cell_results.bank()), 'when : "!Q[0]&!Q[1]&!Q[3]";', f'when : "{when}";')
+    with pytest.raises(LibertyError, match=message):
+        verilog.write(path, tmp_path / "verilog")
 
 
 def test_bank_missing_bit(tmp_path):

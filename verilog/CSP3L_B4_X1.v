@@ -6,25 +6,17 @@ module CSP3L_B4_X1 (Q, CLK, D);
     input CLK;
     input [3:0] D;
 
-    CSP3L_B4_X1_bit0 bit0 (.Q(Q[0]), .CLK(CLK), .D(D[0]));
-    CSP3L_B4_X1_bit1 bit1 (.Q(Q[1]), .CLK(CLK), .D(D[1]));
-    CSP3L_B4_X1_bit2 bit2 (.Q(Q[2]), .CLK(CLK), .D(D[2]));
-    CSP3L_B4_X1_bit3 bit3 (.Q(Q[3]), .CLK(CLK), .D(D[3]));
-
-    // each bit's delays again, for tools that read the paths of the bank itself
-    specify
-        (posedge CLK *> (Q[0] : D[0])) = (0.44652, 0.38926);
-        (posedge CLK *> (Q[1] : D[1])) = (0.44652, 0.38915);
-        (posedge CLK *> (Q[2] : D[2])) = (0.4462, 0.38935);
-        (posedge CLK *> (Q[3] : D[3])) = (0.44653, 0.38926);
-    endspecify
+    CSP3L_B4_X1_bit0 bit0 (.Q(Q[0]), .CLK(CLK), .D(D[0]), .Q_1(Q[1]), .Q_2(Q[2]), .Q_3(Q[3]));
+    CSP3L_B4_X1_bit1 bit1 (.Q(Q[1]), .CLK(CLK), .D(D[1]), .Q_0(Q[0]), .Q_2(Q[2]), .Q_3(Q[3]));
+    CSP3L_B4_X1_bit2 bit2 (.Q(Q[2]), .CLK(CLK), .D(D[2]), .Q_0(Q[0]), .Q_1(Q[1]), .Q_3(Q[3]));
+    CSP3L_B4_X1_bit3 bit3 (.Q(Q[3]), .CLK(CLK), .D(D[3]), .Q_0(Q[0]), .Q_1(Q[1]), .Q_2(Q[2]));
 endmodule
 `endcelldefine
 
 `celldefine
-module CSP3L_B4_X1_bit0 (Q, CLK, D);
+module CSP3L_B4_X1_bit0 (Q, CLK, D, Q_1, Q_2, Q_3);
     output reg Q;
-    input CLK, D;
+    input CLK, D, Q_1, Q_2, Q_3;
 
     reg notifier;
     wire delayed_CLK, delayed_D;
@@ -40,15 +32,16 @@ module CSP3L_B4_X1_bit0 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44652, 0.38926);
+        if (!Q_1 && !Q_2 && !Q_3) (posedge CLK => (Q : D)) = (0.44652, 0.34222);
         $setuphold(posedge CLK, D, -0.098988, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module CSP3L_B4_X1_bit1 (Q, CLK, D);
+module CSP3L_B4_X1_bit1 (Q, CLK, D, Q_0, Q_2, Q_3);
     output reg Q;
-    input CLK, D;
+    input CLK, D, Q_0, Q_2, Q_3;
 
     reg notifier;
     wire delayed_CLK, delayed_D;
@@ -64,15 +57,16 @@ module CSP3L_B4_X1_bit1 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44652, 0.38915);
+        if (!Q_0 && !Q_2 && !Q_3) (posedge CLK => (Q : D)) = (0.44652, 0.34209);
         $setuphold(posedge CLK, D, -0.098904, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module CSP3L_B4_X1_bit2 (Q, CLK, D);
+module CSP3L_B4_X1_bit2 (Q, CLK, D, Q_0, Q_1, Q_3);
     output reg Q;
-    input CLK, D;
+    input CLK, D, Q_0, Q_1, Q_3;
 
     reg notifier;
     wire delayed_CLK, delayed_D;
@@ -88,15 +82,16 @@ module CSP3L_B4_X1_bit2 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.4462, 0.38935);
+        if (!Q_0 && !Q_1 && !Q_3) (posedge CLK => (Q : D)) = (0.4462, 0.3423);
         $setuphold(posedge CLK, D, -0.099108, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module CSP3L_B4_X1_bit3 (Q, CLK, D);
+module CSP3L_B4_X1_bit3 (Q, CLK, D, Q_0, Q_1, Q_2);
     output reg Q;
-    input CLK, D;
+    input CLK, D, Q_0, Q_1, Q_2;
 
     reg notifier;
     wire delayed_CLK, delayed_D;
@@ -112,6 +107,7 @@ module CSP3L_B4_X1_bit3 (Q, CLK, D);
     // delays at CLK slew 0.0966 ns and load 0.0234 pF, setup and hold the greatest of the tables
     specify
         (posedge CLK => (Q : D)) = (0.44653, 0.38926);
+        if (!Q_0 && !Q_1 && !Q_2) (posedge CLK => (Q : D)) = (0.44653, 0.3422);
         $setuphold(posedge CLK, D, -0.09899, 0.84093, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
