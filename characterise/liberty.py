@@ -284,12 +284,14 @@ def cell_head(text, result):
         text.close()
 
 
-def arc_tables(text, templates, related, kind, sense, tables, slew_index, load_index):
+def arc_tables(text, templates, related, kind, sense, tables, slew_index, load_index, when=None):
     text.open("timing")
     text.quoted("related_pin", related)
     text.simple("timing_sense", sense)
     if kind is not None:
         text.simple("timing_type", kind)
+    if when is not None:
+        text.quoted("when", when)
     template = templates.name("slew_by_load", slew_index, load_index)
     for name, table in tables.items():
         text.table(name, template, [slew_index, load_index], scaled(table, NS))
@@ -458,15 +460,8 @@ def bank_cell(text, templates, result):
         tables.output(text, templates, pin)
         # the fall of a bit written while every other bit holds 0, beside the fall of all bits together above
         others = "&".join(f"!{other}" for other in outputs if other != pin)
-        text.open("timing")
-        text.quoted("related_pin", "CLK")
-        text.simple("timing_sense", "non_unate")
-        text.simple("timing_type", "rising_edge")
-        text.quoted("when", others)
-        template = templates.name("slew_by_load", tables.slew_index, tables.load_index)
-        for name, table in others_low[pin].items():
-            text.table(name, template, [tables.slew_index, tables.load_index], scaled(table, NS))
-        text.close()
+        arc_tables(text, templates, "CLK", "rising_edge", "non_unate", others_low[pin], tables.slew_index, tables.load_index,
+                   when=others)
         text.close()
     text.close()
 
