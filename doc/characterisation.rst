@@ -433,6 +433,6 @@ Each model is written from the typical Liberty, with its delays at 0.0966 ns and
      - P and PN pulse at their start and end times after a rising CLK
      - CLK to P and CLK to PN with the start and end as the two edges
 
-The delays of the generator are those of the last load of each net, which holds four latches and the wire load. Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, and would give every bit of the bank the delay and the delayed data of bit 0. A path on the whole Q bus fares no better, because Icarus applies the delay of bit 0 to every bit, so that a bit falling while Q[0] held or rose took the rising delay. Each bit of the bank is therefore a module with its own ``specify`` block, and the bank has none. A bit's module reads the other bits' Q, and its second path, conditioned on all of them at 0, gives the fall of that arc. Where both paths hold, the simulator takes the shorter delay. The sign-off reads the CLK to Q delays of the bank in the bank's own ``specify`` block, so its liberty check misses them, and signoff/pending lists that item.
+The delays of the generator are those of the last load of each net, which holds four latches and the wire load. Icarus Verilog takes a bit-select in a path or a timing check as the whole vector, and would give every bit of the bank the delay and the delayed data of bit 0. A path on the whole Q bus fares no better, because Icarus applies the delay of bit 0 to every bit, so that a bit falling while Q[0] held or rose took the rising delay. Each bit of the bank is therefore a module with its own ``specify`` block, and the bank has none. A bit's module reads the other bits' Q, and its second path, conditioned on all of them at 0, gives the fall of that arc. Where both paths hold, Icarus takes the shorter delay. The sign-off reads the CLK to Q delays of the bank in the bank's own ``specify`` block, so its liberty check misses them, and signoff/pending lists that item.
 
 Icarus Verilog 13 and Verilator run no timing checks and make the delayed signals plain copies of CLK and D, so on this machine a D edge inside the negative setup is not captured in simulation. tests/test_verilog.py keeps that case as an expected miss, and signoff/pending lists it. Its other tests simulate each model with a bench from tests/cases and compare the times of its output edges with the Liberty. tests/cases/bank_fall_bench.v writes bits 0 while Q[0] holds 0, rises and falls, and every Q edge of the committed bank model must come at the delay of the Liberty arc that its state selects, within 1 ps.
