@@ -138,13 +138,11 @@ def bank_arcs(pin, clock, where):
 
 def others_low(when, pins, own, where):
     """The other outputs of a when that holds each of them at 0, in the order of the when."""
-    names = []
-    for term in when.split("&"):
-        name = term.strip()
-        if not name.startswith("!") or name[1:] not in pins or name[1:] == own:
-            raise LibertyError(f"{where}: when {when!r} is not every other output at 0")
-        names.append(name[1:])
-    return tuple(names)
+    names = tuple(term.strip()[1:] for term in when.split("&"))
+    negated = all(term.strip().startswith("!") for term in when.split("&"))
+    if not negated or set(names) != set(pins) - {own} or len(names) != len(pins) - 1:
+        raise LibertyError(f"{where}: when {when!r} is not every other output at 0")
+    return names
 
 
 def bank_timing(cell):
@@ -177,8 +175,6 @@ def bank_timing(cell):
         fall_alone = grid_delays(alone, f"{name} {q} when {alone.attributes['when']}", clock, CLOCK_SLEW, LOAD,
                                  kinds=("cell_fall",))["cell_fall"]
         others = others_low(alone.attributes["when"], [f"{output}[{index}]" for index in range(width)], q, f"{name} {q}")
-        if len(set(others)) != width - 1:
-            raise LibertyError(f"{name} {q}: when {alone.attributes['when']!r} is not every other output at 0")
         setup = worst(pins[d].timing(clock, "setup_rising"), "setup", f"{name} {d}")
         hold = worst(pins[d].timing(clock, "hold_rising"), "hold", f"{name} {d}")
         if setup + hold <= 0:
